@@ -1,0 +1,47 @@
+# ----------------------------------------------------------------------------
+# Makefile   Build, run and sign off the preselector
+# ----------------------------------------------------------------------------
+SYSTEM_PYTHON ?= $(firstword $(wildcard /usr/bin/python3) python3)
+VENV          := .venv
+PYTHON        := $(VENV)/bin/python
+CONFIG        := signoff/preselector.toml
+STDCELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
+LOGIC         := build/logic
+TYPICAL       := tune wake powerdown stability startup iip3
+
+.PHONY: all build venv logic typical test check clean
+
+all: build typical
+
+build: venv logic
+
+# Python environment
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Sequencer netlists
+logic: $(LOGIC)/wake_sequencer.spice $(LOGIC)/wake_sequencer.vvp
+
+$(LOGIC)/wake_sequencer.spice $(LOGIC)/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.ys synth/stubs.v
+	mkdir -p $(LOGIC)
+	STDCELLS=$(STDCELLS) LOGIC=$(LOGIC) yosys -q -c synth/wake_sequencer.tcl > $(LOGIC)/yosys.log
+
+$(LOGIC)/wake_sequencer.vvp: $(LOGIC)/wake_sequencer.v
+	iverilog -g2012 -o $@ $(STDCELLS)/verilog/sg13g2_stdcell.v $<
+
+# Macro at typical
+typical: build
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt
+	@cat build/signoff/preselector.sim.*/spec/table.md 2>/dev/null | head -60
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+
+check: build test
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

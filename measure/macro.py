@@ -1,0 +1,88 @@
+# ----------------------------------------------------------------------------
+# macro.py   Fixture and code sweep of the preselector front end
+# ----------------------------------------------------------------------------
+import numpy as np
+
+from measure import MeasureError, rf, spice
+
+BAND = (2.36e9, 2.50e9)
+SEARCH = (2.05e9, 2.85e9)
+SWEEP = (1.9e9, 3.0e9, 551)
+CODES = 32
+
+# Source and load
+# Both 50 ohm ends are noiseless, so the noise figure holds only the macro's own noise.
+FIXTURE = """\
+Vdd      vdd      0        {supply}
+Vrf      rf_src   {return_node:<8} {source}
+Rsource  rf_src   rf_in    50 noisy=0
+Rload    rf_out   0        50 noisy=0
+Ven      en_src   0        {enable}
+Ren      en_src   en       1k
+"""
+
+FRONT = "Xdut rf_in rf_out tune4 tune3 tune2 tune1 tune0 en bias_ok vdd 0 rf_front\n"
+
+
+def bits(code, vdd):
+    """Tune-bit sources behind 1 kohm, tune4 the MSB."""
+    lines = []
+    for bit in range(5):
+        level = vdd if code >> bit & 1 else 0
+        lines.append(f"Vt{bit} t{bit}_src 0 {level}")
+        lines.append(f"Rt{bit} t{bit}_src tune{bit} 1k")
+    return "\n".join(lines) + "\n"
+
+
+def fixture(corner, supply=None, source="dc 0 ac 1", enable=None, return_node="0"):
+    return FIXTURE.format(supply=supply or f"{corner.vdd}", source=source, enable=enable or f"{corner.vdd}",
+                          return_node=return_node)
+
+
+def set_code(code, vdd):
+    return [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
+
+
+def sweep_deck(corner, title):
+    """AC deck of the front end over every code, loaded by a sequencer input on bias_ok."""
+    start, stop, points = SWEEP
+    lines = [".control", "set num_threads=1", "set appendwrite"]
+    for code in range(CODES):
+        lines += set_code(code, corner.vdd)
+        lines += [f"ac lin {points} {start} {stop}", "write sweep.raw v(rf_in) v(rf_out)"]
+    lines += [".endc"]
+    return (f"* {title} at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
+            + fixture(corner) + bits(0, corner.vdd) + "Cok bias_ok 0 5f\n" + FRONT + "\n".join(lines) + "\n")
+
+
+def analyse(plot):
+    """Passband, rejection and match of one code's AC plot, 50 ohm at both ends."""
+    freq = plot["frequency"].real
+    s21 = 2 * plot["v(rf_out)"]
+    s11 = 2 * plot["v(rf_in)"] - 1
+    gain = rf.db20(s21)
+    band = rf.passband(freq, gain, *SEARCH)
+    low, high = rf.rejection(freq, gain, band)
+    band.update(rej_low_db=low, rej_high_db=high,
+                s11_db=rf.worst_match(freq, rf.db20(s11), band["centre_hz"]),
+                freq=freq, gain=gain)
+    return band
+
+
+def sweep(corner, title):
+    """Every code's passband (None where none was found) and the array of centres."""
+    spice.run(corner.folder, "sweep", sweep_deck(corner, title))
+    plots = spice.plots(corner.folder, "sweep")
+    if len(plots) != CODES:
+        raise MeasureError(f"expected {CODES} AC plots, found {len(plots)}")
+    bands = []
+    for code, plot in enumerate(plots):
+        try:
+            bands.append(analyse(plot))
+        except MeasureError as error:
+            print(f"* code {code}: {error}")
+            bands.append(None)
+    centres = np.array([band["centre_hz"] if band else np.nan for band in bands])
+    if not np.any(np.isfinite(centres)):
+        raise MeasureError("no code gave a passband")
+    return bands, centres

@@ -1,0 +1,8 @@
+* ----------------------------------------------------------------------------
+* coil.spice   Lumped coil, Q of 15 at 2.43 GHz
+* ----------------------------------------------------------------------------
+.subckt coil p n l=10n
+.param rs = {2 * 3.14159265 * 2.43e9 * l / 15}
+L1 p mid {l}
+R1 mid n {rs}
+.ends coil
