@@ -25,12 +25,14 @@ $(VENV)/.done: requirements.txt
 # Sequencer netlists
 logic: $(LOGIC)/wake_sequencer.spice $(LOGIC)/wake_sequencer.vvp
 
-$(LOGIC)/wake_sequencer.spice $(LOGIC)/wake_sequencer.v: rtl/wake_sequencer.sv synth/wake_sequencer.ys synth/stubs.v
+$(LOGIC)/wake_sequencer.spice $(LOGIC)/wake_sequencer.v &: rtl/wake_sequencer.sv synth/wake_sequencer.tcl synth/stubs.v
 	mkdir -p $(LOGIC)
-	STDCELLS=$(STDCELLS) LOGIC=$(LOGIC) yosys -q -c synth/wake_sequencer.tcl > $(LOGIC)/yosys.log
+	yosys -q -l $(LOGIC)/yosys.log -c synth/wake_sequencer.tcl
 
+# The kit's cell models print 'sorry: ifnone' for their specify blocks; the build goes on.
 $(LOGIC)/wake_sequencer.vvp: $(LOGIC)/wake_sequencer.v
-	iverilog -g2012 -o $@ $(STDCELLS)/verilog/sg13g2_stdcell.v $<
+	iverilog -g2012 -s wake_sequencer -o $@ $< $(STDCELLS)/verilog/sg13g2_stdcell.v \
+	    $(STDCELLS)/verilog/sg13g2_udp.v > $(LOGIC)/iverilog.log 2>&1
 
 # Macro at typical
 typical: build

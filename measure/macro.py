@@ -7,7 +7,7 @@ from measure import MeasureError, rf, spice
 
 BAND = (2.36e9, 2.50e9)
 SEARCH = (2.05e9, 2.85e9)
-SWEEP = (1.9e9, 3.0e9, 551)
+SWEEP = (1.8e9, 3.2e9, 701)
 CODES = 32
 
 # Source and load
@@ -62,11 +62,15 @@ def analyse(plot):
     s11 = 2 * plot["v(rf_in)"] - 1
     gain = rf.db20(s21)
     band = rf.passband(freq, gain, *SEARCH)
-    low, high = rf.rejection(freq, gain, band)
-    band.update(rej_low_db=low, rej_high_db=high,
-                s11_db=rf.worst_match(freq, rf.db20(s11), band["centre_hz"]),
-                freq=freq, gain=gain)
+    band.update(freq=freq, gain=gain, s11=rf.db20(s11))
     return band
+
+
+def skirts(band):
+    """Rejection on both sides and worst match of a chosen code's passband."""
+    low, high = rf.rejection(band["freq"], band["gain"], band)
+    return dict(band, rej_low_db=low, rej_high_db=high,
+                s11_db=rf.worst_match(band["freq"], band["s11"], band["centre_hz"]))
 
 
 def sweep(corner, title):

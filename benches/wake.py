@@ -1,0 +1,167 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# wake.py   Wake-up of the whole macro with a 2.4 GHz tone
+# ----------------------------------------------------------------------------
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError, macro, rf, spice  # noqa: E402
+from measure.envelope import envelope, settle_time  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SEQUENCER = ROOT / "build/logic/wake_sequencer.vvp"
+
+TONE = 2.40e9
+TONE_DBM = -40.0
+CLOCK = 32e6
+EDGE = 0.3e-9
+EN_AT = 20e-9
+RAMP = 100e-9
+AFTER = 1300e-9
+POINTS_PER_PERIOD = 16
+TAIL = 100e-9
+
+# Transient accuracy
+# The project's reltol of 1e-4 takes 25 CPU minutes for one run with the tone.
+# Trapezoidal steps of a sixteenth of the carrier period at reltol 1e-3 keep the
+# envelope within about 0.1 dB of the AC gain at a third of the cost.
+TRANSIENT_OPTIONS = ".options reltol=1e-3\n"
+
+# Sequencer in the logic simulator
+# The bridges switch at mid-supply with 50 ps delays, near the kit's cells, not the 1 ns default.
+SEQUENCER_CARDS = """\
+.model to_logic adc_bridge (in_low = {half} in_high = {half} rise_delay = 50p fall_delay = 50p)
+.model to_analog dac_bridge (out_low = 0 out_high = {vdd} out_undef = {half} t_rise = 100p t_fall = 100p)
+.model sequencer d_cosim (simulation = "ivlng" sim_args = ["sequencer"])
+Aenter  [clk en bias_ok] [clk_d en_d ok_d] to_logic
+Aseq    [clk_d en_d ok_d] [ready_d] sequencer
+Aleave  [ready_d] [ready_a] to_analog
+Rready  ready_a ready 1k
+Cready  ready 0 5f
+Rclk    clk_src clk 100
+Cclk    clk 0 5f
+"""
+
+
+def clock_source(vdd, start):
+    period = 1 / CLOCK
+    return f"Vclk clk_src 0 pulse(0 {vdd} {start:.4e} {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})\n"
+
+
+def case_deck(corner, code, case):
+    vdd = corner.vdd
+    amplitude = 2 * np.sqrt(2 * 50 * 10 ** (TONE_DBM / 10) * 1e-3)
+    tone = f"dc 0 sin(0 {amplitude:.6e} {TONE:.6e})"
+    if case == "enable":
+        supply = f"{vdd}"
+        enable = f"pwl(0 0 {EN_AT:.4e} 0 {EN_AT + EDGE:.4e} {vdd})"
+        stop = EN_AT + AFTER
+        start = ""
+    else:
+        supply = f"pwl(0 0 {RAMP:.4e} {vdd})"
+        enable = supply
+        stop = 0.9 * RAMP + AFTER
+        start = " uic"
+    step = 1 / (TONE * POINTS_PER_PERIOD)
+    cards = SEQUENCER_CARDS.format(half=0.5 * vdd, vdd=vdd)
+    return (f"* wake bench, {case} case, at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
+            + macro.fixture(corner, supply=supply, source=tone, enable=enable)
+            + macro.bits(code, vdd) + clock_source(vdd, 3e-9) + cards + macro.FRONT
+            + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
+            + f"tran {step:.4e} {stop:.4e} 0 {step:.4e}{start}\n"
+            + f"write {case}.raw v(rf_out) v(en) v(bias_ok) v(ready) v(vdd) i(vdd)\n.endc\n"), amplitude
+
+
+def first_rise(time, wave, level, after=0.0):
+    above = np.flatnonzero((wave >= level) & (time >= after))
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))
+
+
+def measure_case(plot, vdd, amplitude, final_db, case):
+    time = plot["time"].real
+    if case == "enable":
+        zero = first_rise(time, plot["v(en)"].real, 0.5 * vdd)
+    else:
+        zero = first_rise(time, plot["v(vdd)"].real, 0.9 * vdd)
+    if zero is None:
+        raise MeasureError(f"{case}: the start edge is missing")
+
+    centres, level = envelope(time, plot["v(rf_out)"].real, TONE)
+    level_db = 20 * np.log10(np.maximum(2 * level / amplitude, 1e-12))
+    settle = settle_time(centres, level_db, final_db, 1.0, start=zero)
+
+    ok = first_rise(time, plot["v(bias_ok)"].real, 0.5 * vdd, after=zero)
+    ready = first_rise(time, plot["v(ready)"].real, 0.5 * vdd, after=zero)
+    if ok is None or ready is None:
+        raise MeasureError(f"{case}: {'bias_ok' if ok is None else 'ready'} never rose")
+
+    # Clock phase
+    # Ready moves by up to one period with the phase of the release against the clock,
+    # so the latest and earliest times are taken from the release, not from this one run.
+    release = max(ok, zero)
+    period = 1 / CLOCK
+    edges = 3e-9 + np.arange(0, 200) * period
+    first_edge = edges[np.searchsorted(edges, release)]
+    counted = ready - first_edge
+    latest = release + period + counted - zero
+    earliest = release + counted - zero
+
+    tail = centres >= time[-1] - TAIL
+    supply = -plot["i(vdd)"].real
+    power = vdd * np.mean(supply[time >= time[-1] - TAIL]) * 1e3
+    return {
+        "settle_ns": settle * 1e9,
+        "ready_ns": latest * 1e9,
+        "earliest_ns": earliest * 1e9,
+        "ok_ns": (ok - zero) * 1e9,
+        "ready_sim_ns": (ready - zero) * 1e9,
+        "tone_gain_db": float(np.mean(level_db[tail])),
+        "power_mw": float(power),
+    }
+
+
+def main():
+    corner = spice.Corner()
+    if not SEQUENCER.is_file():
+        raise MeasureError(f"{SEQUENCER} is missing; run make logic")
+    link = corner.folder / "sequencer"
+    link.unlink(missing_ok=True)
+    link.symlink_to(SEQUENCER)
+
+    bands, centres = macro.sweep(corner, "wake code search")
+    code = rf.nearest_code(centres, TONE)
+    final_db = rf.level_at(bands[code]["freq"], bands[code]["gain"], TONE)
+    print(f"* code {code}, centre {centres[code] / 1e9:.4f} GHz, AC gain at 2.40 GHz {final_db:.3f} dB")
+
+    results = {}
+    for case in ("enable", "ramp"):
+        deck, amplitude = case_deck(corner, code, case)
+        spice.run(corner.folder, case, deck)
+        (plot,) = spice.plots(corner.folder, case)
+        results[case] = measure_case(plot, corner.vdd, amplitude, final_db, case)
+        print("* " + case + ": " + ", ".join(f"{key} {value:.3f}" for key, value in results[case].items()))
+
+    both = results.values()
+    print(f"settle_ns = {rf.worst([r['settle_ns'] for r in both], 'max'):.2f}")
+    print(f"ready_ns = {rf.worst([r['ready_ns'] for r in both], 'max'):.2f}")
+    print(f"ready_margin_ns = {rf.worst([r['earliest_ns'] - r['settle_ns'] for r in both], 'min'):.2f}")
+    print(f"tone_gain_db = {rf.worst([r['tone_gain_db'] for r in both], 'min'):.3f}")
+    print(f"power_mw = {rf.worst([r['power_mw'] for r in both], 'max'):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        print(f"wake: {error}", file=sys.stderr)
+        sys.exit(1)

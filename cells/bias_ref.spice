@@ -1,0 +1,159 @@
+* ----------------------------------------------------------------------------
+* bias_ref.spice   Beta-multiplier bias reference with start-up
+* ----------------------------------------------------------------------------
+.subckt bias_ref en ibias pchg bias_ok vdd vss
+
+* ----------------------------------------------------------------------------
+* Enable buffer
+* ----------------------------------------------------------------------------
+XMI1 enb  en   vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter, drives four gates
+XMI2 enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width for a mid-supply threshold
+XMI3 en_i enb  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMI4 en_i enb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+
+* ----------------------------------------------------------------------------
+* Beta multiplier, 10 uA a branch near weak inversion
+* ----------------------------------------------------------------------------
+* mirror pair
+XMP1 vcn  vgp  vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=12.3u ps=15.4u   $ 1 um fingers like every copy of vgp
+XMP2 vgp  vgp  vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=12.3u ps=15.4u   $ diode of the mirror pair
+
+* unit device and its four-fold partner
+XMN1  vgn vgn  vss  vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ W/L of 25 keeps 10 uA near weak inversion
+XMN2A ncas vgn nsrc vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ one of four copies of XMN1
+XMN2B ncas vgn nsrc vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ one of four copies of XMN1
+XMN2C ncas vgn nsrc vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ one of four copies of XMN1
+XMN2D ncas vgn nsrc vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ one of four copies of XMN1
+
+* The cascodes hold the drain of the four-fold device at the unit device's
+* drain voltage, so neither sees the supply.
+XMC1  vcn vcn  vgn  vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u   $ diode cascode, sets vcn one Vgs above vgn
+XMC2  vgp vcn  ncas vss sg13_lv_nmos w=10u l=1u ad=3.4p as=3.4p pd=20.7u ps=20.7u   $ same size as XMC1 so ncas tracks vgn
+
+* sets the current, I = n Vt ln(4) / R
+XR1  nsrc nfoot vss rppd w=1u l=29u b=0   $ 7.5 kohm for 10 uA at typical
+
+* Bleeds about a quarter of the branch current past the four-fold device.
+* The bleed follows the unit device's gate voltage, which is highest when
+* cold and slow, so it cancels most of the PTAT rise of the current.
+XR3  ncas nfoot vss rppd w=0.5u l=160u b=0   $ 83 kohm, about 2.8 uA at 0.23 V
+
+* Opens the degenerated branch in power-down, where the four-fold device
+* would otherwise leak 2.5 uA at ff_hot.
+XMF1 nfoot en_i vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u   $ wide, so its on-resistance is small against XR1
+
+XW1  vgn  vss cparasitic c=5f
+XW2  vgp  vss cparasitic c=10f
+XW3  nsrc vss cparasitic c=3f
+XW8  vcn  vss cparasitic c=3f
+
+* ----------------------------------------------------------------------------
+* Output mirror, ten times the branch current
+* ----------------------------------------------------------------------------
+XMP3 ibias vgp vdd vdd sg13_lv_pmos w=80u l=2u ng=80 ad=13.6p as=13.8p pd=123u ps=125u   $ 80 fingers of XMP2's 1 um for a ratio of 10
+XW4  ibias vss cparasitic c=10f
+
+* ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* kick = nor(deta, enb), so injection runs until the detector sees the
+* core current, from an en edge or from a supply ramp alike
+XMS1 nkick deta vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ nor gate, small
+XMS2 kick  enb  nkick vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ nor gate, small
+XMS3 kick  deta vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
+XMS5 kick  enb  vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
+XMS4 vdd   kick vcn   vss sg13_lv_nmos w=1u   l=2u    ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ long, limits the injection
+XW5  kick vss cparasitic c=2f
+
+* ----------------------------------------------------------------------------
+* Power-down pulls
+* ----------------------------------------------------------------------------
+XMD1 vgn enb  vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ pulls vgn to ground in power-down
+XMD3 vcn enb  vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ pulls vcn to ground in power-down
+XMD2 vgp en_i vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ pulls vgp to the supply in power-down
+
+* ----------------------------------------------------------------------------
+* Current detectors, trip near half the branch current
+* ----------------------------------------------------------------------------
+* Each detector is an eighth-scale copy of the degenerated branch with 1.25
+* times its resistance, cascoded like the core. It outruns its load, an
+* eighth copy of the branch current, until the core is near half its
+* current. Copies keep the core's finger widths, because narrow fingers
+* shift the threshold by tens of millivolts.
+*
+* Detector A loads with a copy from vgp, which lags the injection at an en
+* edge but overstates the current at low supply, where the cascodes
+* throttle the core. Detector B loads with a copy of the unit device, which
+* holds at low supply but reads the injection as current. bias_ok needs
+* both, and the injection stops on A.
+
+* detector A
+XMP4A deta  vgp  vdd   vdd sg13_lv_pmos w=1u    l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ eighth copy of the vgp branch
+XMC4A deta  vcn  ndca  vss sg13_lv_nmos w=1.25u l=1u ad=0.43p as=0.43p pd=3.18u ps=3.18u   $ eighth of XMC2
+XMN3A ndca  vgn  ndeta vss sg13_lv_nmos w=12.5u l=1u ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1, an eighth of the four copies
+XR2A  ndeta vss  vss   rppd w=1u l=290u b=0   $ 75 kohm, 1.25 times eight times XR1
+XMN5A deta  enb  vss   vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds deta low in power-down
+XW6   deta  vss  cparasitic c=2f
+
+* detector B
+XMN7  nsnc  vgn  vss   vss sg13_lv_nmos w=12.5u l=1u ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1
+XMC3  nsns  vcn  nsnc  vss sg13_lv_nmos w=5u    l=1u ad=1.7p  as=1.7p  pd=10.7u ps=10.7u   $ half of XMC1
+XMP9  nsns  nsns vdd   vdd sg13_lv_pmos w=4u    l=2u ng=4 ad=0.85p as=1.36p pd=6.72u ps=10.7u   $ diode, four of XMP4B's fingers for a ratio of 4
+XMP4B detb  nsns vdd   vdd sg13_lv_pmos w=1u    l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ quarter of XMP9, an eighth of the branch
+XMC4B detb  vcn  ndcb  vss sg13_lv_nmos w=1.25u l=1u ad=0.43p as=0.43p pd=3.18u ps=3.18u   $ eighth of XMC2
+XMN3B ndcb  vgn  ndetb vss sg13_lv_nmos w=12.5u l=1u ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1, an eighth of the four copies
+XR2B  ndetb vss  vss   rppd w=1u l=290u b=0   $ 75 kohm, as XR2A
+XMN5B detb  enb  vss   vss sg13_lv_nmos w=0.5u  l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds detb low in power-down
+XW11  nsns  vss  cparasitic c=2f
+XW12  detb  vss  cparasitic c=2f
+
+XMK1 deta_n  deta   vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMK2 deta_n  deta   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+XMK5 detb_n  detb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMK6 detb_n  detb   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+
+* ----------------------------------------------------------------------------
+* Supply sense
+* ----------------------------------------------------------------------------
+* Near 0.65 V on a slow ramp the core already runs at half current while
+* the output mirror still lacks the headroom to drive the LNA replica. A
+* half copy of the unit device drops about 0.6 V across XRV, and a skewed
+* inverter reads vsup, so bias_ok waits for about 0.9 V of supply. While
+* the core current is still low the sense passes too, so bias_ok can pulse
+* high for up to 2 us near 0.65 V on a 20 us ramp before it rises for good.
+XMV1 nsup  vgn   vss  vss sg13_lv_nmos w=12.5u l=1u    ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1, 5 uA
+XMC5 vsup  vcn   nsup vss sg13_lv_nmos w=5u    l=1u    ad=1.7p  as=1.7p  pd=10.7u ps=10.7u   $ half of XMC1
+XRV  vdd   vsup  vss  rppd w=0.5u l=231u b=0   $ 120 kohm, 0.6 V at 5 uA
+XMV2 sup_n vsup  vss  vss sg13_lv_nmos w=2u    l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ strong pull-down skews the threshold low
+XMV3 sup_n vsup  vdd  vdd sg13_lv_pmos w=0.3u  l=0.5u  ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   $ weak, long pull-up
+XW13 vsup  vss   cparasitic c=2f
+
+* bias_ok = nor(deta_n, detb_n, sup_n)
+XMK3 bias_ok deta_n vss  vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
+XMK7 bias_ok detb_n vss  vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
+XMK9 bias_ok sup_n  vss  vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
+XMK4 nok1    deta_n vdd  vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u   $ three in series, so 1.5 um each
+XMK8 nok2    detb_n nok1 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u   $ three in series, so 1.5 um each
+XMK10 bias_ok sup_n nok2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.68u ps=3.68u   $ three in series, so 1.5 um each
+
+* ----------------------------------------------------------------------------
+* Pre-charge timer, about 300 ns from the reference current
+* ----------------------------------------------------------------------------
+XMP5 tmr vgp vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ eighth copy, 1.25 uA into XC1
+XMN6 tmr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ empties XC1 in power-down
+XC1  tmr vss cap_cmim w=20u l=20u   $ 0.6 pF, 0.6 V in about 300 ns at 1.25 uA
+
+XMT1 tmr_n  tmr    vss    vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMT2 tmr_n  tmr    vdd    vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+
+* pchg_n = nand(en_i, tmr_n)
+XMT3 pchg_n en_i   nnand  vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ nand gate, two in series
+XMT4 nnand  tmr_n  vss    vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ nand gate, two in series
+XMT5 pchg_n en_i   vdd    vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ nand gate
+XMT6 pchg_n tmr_n  vdd    vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ nand gate
+
+XMT7 pchg   pchg_n vss    vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ drives the LNA's switch gate
+XMT8 pchg   pchg_n vdd    vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ twice the NMOS width
+XW7  pchg   vss    cparasitic c=5f
+
+.ends bias_ref

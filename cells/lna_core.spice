@@ -1,0 +1,59 @@
+* ----------------------------------------------------------------------------
+* lna_core.spice   Cascode LNA core with replica bias
+* ----------------------------------------------------------------------------
+.subckt lna_core gin src drain lna_out ibias pchg vdd vss
+
+* ----------------------------------------------------------------------------
+* Signal path
+* ----------------------------------------------------------------------------
+* gain stage, 75 fingers of 3.5 um, 3.75 mA in moderate inversion
+XM1 casc gate src vss sg13_lv_nmos w=262.5u l=0.13u ng=75
++ ad=50.4p as=50.4p pd=294.8u ps=294.8u
+* cascode, same width as M1 for the least headroom
+XM2 drain vdd casc vss sg13_lv_nmos w=262.5u l=0.13u ng=75
++ ad=50.4p as=50.4p pd=294.8u ps=294.8u
+
+* input DC block, 4 pF so that Lg stays small
+XCin gin gate cap_cmim w=51.6u l=51.6u
+* extra gate-source capacitance, 51 fF or 16% of Cgs, widens the input match
+XCex gate src cap_cmim w=5.8u l=5.8u
+
+* 760 ohm across Ld, lowers the drain swing for linearity
+XRd vdd drain vss rppd w=1u l=2.7u b=0
+
+* output match series capacitor, 0.46 pF
+XCm drain lna_out cap_cmim w=17.5u l=17.5u
+* 1.1 kohm output shunt, keeps mu above 1.1 at the top of the sweep
+XRo lna_out vss vss rppd w=1u l=4u b=0
+
+* ----------------------------------------------------------------------------
+* Replica bias and gate filter
+* ----------------------------------------------------------------------------
+* replica, two fingers of M1's 3.5 um for a ratio of 37.5
+XM3 ibias ibias vss vss sg13_lv_nmos w=7u l=0.13u ng=2
++ ad=1.33p as=2.38p pd=7.76u ps=15.36u
+* reference noise filter, 2 pF
+XCf ibias vss cap_cmim w=36.5u l=36.5u
+
+* 20 kohm to the gate, tau near 90 ns with the 4.4 pF on the gate
+XR1 ibias gate vss rppd w=0.5u l=38.6u b=0
+* pre-charge switch, shorts R1 while pchg is high
+XM4 ibias pchg gate vss sg13_lv_nmos w=2u l=0.13u ng=1
++ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ----------------------------------------------------------------------------
+* Supply decoupling at the cascode gate
+* ----------------------------------------------------------------------------
+XCdec vdd vss cap_cmim w=36.5u l=36.5u
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+XW1 gin     vss cparasitic c=5f
+XW2 gate    vss cparasitic c=10f
+XW3 src     vss cparasitic c=10f
+XW4 casc    vss cparasitic c=5f
+XW5 drain   vss cparasitic c=10f
+XW6 lna_out vss cparasitic c=10f
+XW7 ibias   vss cparasitic c=5f
+.ends lna_core

@@ -1,0 +1,119 @@
+.. ----------------------------------------------------------------------------
+.. design_notes.rst   Design failures met while building, with cause and fix
+.. ----------------------------------------------------------------------------
+
+Design notes
+============
+
+Each note below is a failure met in simulation while the first circuits were
+built, with its cause and the fix now in the cells or benches. All runs were
+schematic runs in ngspice.
+
+1. Amplifier
+------------
+
+1.1 Stability at the bottom of the sweep
+   The first cut had a series DC block at both ports, which left the two-port
+   almost lossless at 0.1 GHz, and mu fell to 1.002. The output match coil now
+   shunts lna_out to vss, and the output DC block was removed.
+
+1.2 Stability at the top of the sweep
+   Above the band the output became reflective and mu fell to 1.06 at 10 GHz.
+   A 1.1 kohm rppd shunt on lna_out brings mu to 1.18 or more at every corner.
+
+1.3 Drain swing and intercept
+   With about 800 ohm at the drain, S21 was 21 dB but the drain swing clipped
+   and IIP3 was near -19.5 dBm. A 760 ohm rppd across Ld, a larger output
+   series capacitor and a larger Ls trade S21 down to 15.6 dB for an IIP3
+   near -7 dBm.
+
+1.4 Gate resistance of the RF device mode
+   With the kit's rfmode=1, every instance gets a fixed 40 ohm of gate
+   resistance that does not scale with fingers, and the noise figure rose to
+   3.6 dB. The cells use the default mode, which has no gate resistance, so the
+   noise figure is optimistic by the real gate resistance of 75 fingers, well
+   under 1 ohm.
+
+1.5 ngspice crash in a measure
+   ngspice 45 crashes on ``meas sp X when s21=<earlier result>``. The decks
+   avoid that form.
+
+2. Resonator and tuning DAC
+---------------------------
+
+2.1 Dead zone of the switch tree
+   A transmission gate near mid-rail measured 16 kohm at ss_cold, and vtune
+   did not settle within 1.1 us. The tree devices were widened from 6u/24u to
+   12u/48u, the stub bypass was cut from 20 to 16 pF and the stub coil was
+   lengthened to 1.04 nH to keep the coupling.
+
+2.2 Loss at the slow corners
+   The external Q of a series tap goes as the inverse square of its capacitance,
+   so at cmim -10% the band narrowed to 7.7% and the resonator lost 10.2 dB. A
+   larger cross-coupling capacitor (114 fF) and a larger tap (211 fF) balance
+   slow-corner loss against fast-corner bandwidth.
+
+2.3 Low end of the band at ss_cold
+   The first cut could not reach 2.36 GHz at ss_cold. MOSCAP width and node
+   cmim were added, then the banks were tapered and the levels moved by one
+   string unit, which also brought the largest step from 29.5 to 23.6 MHz.
+
+2.4 MOSCAP quality factor
+   The kit's quasi-static PSP model leaves out the channel resistance of the
+   MOSCAPs, so their simulated Q of about 400 is too high. A hand estimate for
+   l = 0.35 um gives about 70. The loss figures are optimistic by that
+   difference until a distributed model or a measurement is available.
+
+3. Bias reference and sequencer
+-------------------------------
+
+3.1 Current spread
+   A beta multiplier in strong inversion spread from 84 to 200 uA over the
+   corners. A core near weak inversion with a bleed resistor that cancels the
+   PTAT rise holds 91 to 115 uA.
+
+3.2 Supply sensitivity
+   The supply-ramp case settled in 565 to 980 ns, because the current still
+   rose 8% between 90% and 100% of the supply. NMOS cascodes on the core remove
+   the drain-voltage dependence.
+
+3.3 Power-down leakage
+   The four-fold NMOS of the multiplier leaked 2.5 uA at ff_hot. A footer
+   switch cuts it to 0.17 uA.
+
+3.4 Start-up held half on
+   At ff, cold and 1.32 V a weak pull-up and the sense device balanced, so the
+   start-up stayed half on and bias_ok never rose. The start-up is now
+   NOR(detector, enable) with no static sense path.
+
+3.5 Copy mismatch
+   Mirror copies with narrow fingers (3.1 um against 12.5 um) had a 36 mV higher
+   threshold and carried half the current. Every copy now keeps the core's
+   finger width.
+
+3.6 Early bias_ok
+   A detector fed from the PMOS gate released at 13% of the current on the
+   supply ramp, and one fed from the unit device read the start-up injection as
+   current. Both detectors are now qualified by a supply sense.
+
+3.7 Slow start-up
+   Core devices of 100u/4u made start-up take 1 us. At 25u/1u it takes 112 to
+   170 ns.
+
+3.8 Early ready in the first wake run
+   In the first wake run, ready rose 8 ns after bias_ok instead of about 29
+   clock periods later. That run used a sequencer build made by hand before the
+   Makefile rule existed, and the cause was not isolated. The Makefile now
+   builds the logic simulation with its top module named
+   (``-s wake_sequencer``), and ready has risen 29 to 30 periods after bias_ok
+   in every run since.
+
+4. Benches
+----------
+
+4.1 Transient time of the wake bench
+   With the project's reltol of 1e-4, 40 ns of the wake transient took 41 CPU
+   seconds, which would be 25 CPU minutes a case. The wake bench sets reltol to
+   1e-3 in its own deck and limits the step to a sixteenth of the carrier
+   period. Its tone gain after ready then lies 0.1 dB under the AC gain at
+   typical.

@@ -1,0 +1,129 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   Faults found in the plan and how they are covered
+.. ----------------------------------------------------------------------------
+
+Design review
+=============
+
+1. Findings on the plan
+-----------------------
+
+The plan was reviewed before design by reviewers who had only the specification
+and the plan. Each finding below is a concrete case that failed in the plan, with
+the fix that the circuits now carry and the bench figure or test that covers it.
+Severity is high where a binding row fails at every corner, medium where one
+corner or one mode fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - R1
+     - One inversion MOSCAP on a uniform string moves through its whole C-V
+       curve in about two codes, so adjacent centres lie 60 to 95 MHz apart.
+     - high
+     - Each resonator node carries staggered sub-banks whose sources and drains
+       sit on fixed levels taken from the DAC string, so the summed curve spans
+       several hundred millivolts.
+     - tune.coverage_mhz, tune.step_mhz
+   * - R2
+     - The coupling of a capacitive centre stub was taken as x/(2+x) instead of
+       2x/(1+2x), so the resonator was three times overcoupled.
+     - high
+     - The stub is a coil to a bypassed node, and k is the inductance ratio
+       L_c/(L_arm + L_c).
+     - tune.bw_pct, tune.rej_low_db, tune.rej_high_db
+   * - R3
+     - A cross-coupling capacitor beside a capacitive stub only lifts both skirts.
+     - high
+     - With the inductive stub, a cross-coupling cmim from res_in to rf_out
+       places the zero pair.
+     - tune.rej_high_db, tune.rej_low_db
+   * - R4
+     - The tune-net time constant left out the stub bypass and the string's
+       Thevenin resistance, so vtune took most of the wake budget.
+     - medium
+     - Every capacitor on the tune net and the string's Thevenin resistance are
+       budgeted together.
+     - wake.settle_ns
+   * - R5
+     - Clocked flip-flops held in reset draw 3 uA at ff_hot, most of the
+       power-down budget.
+     - high
+     - The clock is gated by en at the sequencer's input, ahead of every
+       flip-flop.
+     - powerdown.idd_ua
+   * - R6
+     - Power-up with en already high skipped the clear and the pre-charge, so
+       ready could rise before the gain had settled.
+     - medium
+     - The sequencer is cleared while en and bias_ok are not both high, bias_ok
+       follows the reference current, and pre-charge keys on the internal enable.
+     - wake.ready_margin_ns (supply-ramp case)
+   * - R7
+     - A dead reference counts as settled at once, and a dead amplifier is
+       unconditionally stable.
+     - medium
+     - startup prints settle_ns only with the final current within 30% of its
+       design value, from a forced zero state and a slow supply ramp; stability
+       prints mu_min only with the drain current within 30% of 3.75 mA and S21
+       above 0 dB.
+     - startup.settle_ns, stability.mu_min, fault bias_startup
+   * - R8
+     - The locked corners paired cmim with the MOS oxide so that they partly
+       cancelled, and S11 reached -6.4 dB at the band edge.
+     - medium
+     - The slow corners take cap bcs and the fast corner cap wcs, and the extra
+       gate-source cmim stays at or below 25% of the input capacitance.
+     - tune.s11_db at every corner
+   * - R9
+     - External Q through a plain series cmim moves with frequency and with the
+       cmim corner.
+     - medium
+     - The ports couple through capacitive taps, whose external Q depends on a
+       cmim ratio.
+     - tune.gain_db, tune.rej_low_db
+
+2. Findings of the second review
+--------------------------------
+
+A second reading of the plan and the specification gave three more cases. None
+was simulated by the reviewer. Each was checked against the benches as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - The wake bench took final gain from the end of its own short run, so a
+       gate bias creeping over several microseconds would pass.
+     - medium
+     - The final gain is the AC gain at 2.40 GHz at the same code, corner and
+       loads, and settling is judged against that level.
+     - wake.settle_ns
+   * - S2
+     - With en tied high and a supply ramp of a millisecond, bias_ok and ready
+       rise while vdd is still far below its range.
+     - medium
+     - en must stay low until vdd is within 1.08 to 1.32 V, as the port table
+       states. The supply-ramp case of the wake bench keeps checking that the
+       clear and the pre-charge work on a fast power-up.
+     - wake.ready_margin_ns (supply-ramp case)
+   * - S3
+     - Ready moves by one clock period with the phase of en against clk, and the
+       ready budget left out the bias_ok delay.
+     - medium
+     - The count is set from the earliest and latest bias_ok delay. The wake
+       bench reports ready_ns for the latest phase and ready_margin_ns for the
+       earliest, both derived from the simulated release time.
+     - wake.ready_ns, wake.ready_margin_ns
