@@ -36,8 +36,8 @@ $(LOGIC)/wake_sequencer.vvp: $(LOGIC)/wake_sequencer.v
 
 # Macro at typical
 typical: build
-	signoff sim $(CONFIG) $(TYPICAL) --corner tt
-	@cat build/signoff/preselector.sim.*/spec/table.md 2>/dev/null | head -60
+	signoff sim $(CONFIG) $(TYPICAL) --corner tt --out build/signoff/typical
+	@cat build/signoff/typical/spec/table.md
 
 test: venv
 	$(PYTHON) -m pytest -q tests

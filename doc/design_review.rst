@@ -27,29 +27,31 @@ corner or one mode fails.
      - One inversion MOSCAP on a uniform string moves through its whole C-V
        curve in about two codes, so adjacent centres lie 60 to 95 MHz apart.
      - high
-     - Each resonator node carries staggered sub-banks whose sources and drains
-       sit on fixed levels taken from the DAC string, so the summed curve spans
-       several hundred millivolts.
+     - Each resonator node carries five sub-banks whose sources and drains sit
+       on string nodes 7, 10, 13, 16 and 19 of 48, so the summed curve spans
+       several hundred millivolts and the largest in-band step is 18 to 23 MHz.
      - tune.coverage_mhz, tune.step_mhz
    * - R2
      - The coupling of a capacitive centre stub was taken as x/(2+x) instead of
        2x/(1+2x), so the resonator was three times overcoupled.
      - high
-     - The stub is a coil to a bypassed node, and k is the inductance ratio
-       L_c/(L_arm + L_c).
+     - The stub is a 1.04 nH coil to a 16 pF bypass, and k is the inductance
+       ratio L_c/(L_arm + L_c) with 10 nH arms.
      - tune.bw_pct, tune.rej_low_db, tune.rej_high_db
    * - R3
      - A cross-coupling capacitor beside a capacitive stub only lifts both skirts.
      - high
-     - With the inductive stub, a cross-coupling cmim from res_in to rf_out
-       places the zero pair.
+     - With the inductive stub, a 114 fF cross-coupling cmim from res_in to
+       rf_out places the zero pair. It is larger than the planned 20 to 60 fF,
+       which gave less rejection with these arms.
      - tune.rej_high_db, tune.rej_low_db
    * - R4
      - The tune-net time constant left out the stub bypass and the string's
        Thevenin resistance, so vtune took most of the wake budget.
      - medium
      - Every capacitor on the tune net and the string's Thevenin resistance are
-       budgeted together.
+       budgeted together, and the tree devices were widened. vtune reaches 63%
+       in 32 to 59 ns.
      - wake.settle_ns
    * - R5
      - Clocked flip-flops held in reset draw 3 uA at ff_hot, most of the
@@ -79,14 +81,16 @@ corner or one mode fails.
        cancelled, and S11 reached -6.4 dB at the band edge.
      - medium
      - The slow corners take cap bcs and the fast corner cap wcs, and the extra
-       gate-source cmim stays at or below 25% of the input capacitance.
+       gate-source cmim is 51 fF, 16% of the input capacitance.
      - tune.s11_db at every corner
    * - R9
      - External Q through a plain series cmim moves with frequency and with the
        cmim corner.
      - medium
-     - The ports couple through capacitive taps, whose external Q depends on a
-       cmim ratio.
+     - Not fixed as planned. A tap with a shunt leg made the balance of loss,
+       bandwidth and rejection worse in a nodal model, so the ports couple
+       through series taps of 211 fF, sized with the cross-coupling capacitor
+       so that the 3 dB bandwidth stays within 11% at every corner.
      - tune.gain_db, tune.rej_low_db
 
 2. Findings of the second review

@@ -2,7 +2,6 @@
 # test_rawfile.py   Known answers for the raw-file reader
 # ----------------------------------------------------------------------------
 import os
-import shutil
 import subprocess
 
 import numpy as np
@@ -64,7 +63,6 @@ def test_unknown_vector_fails(tmp_path):
         rawfile.read(path)[0]["v(b)"]
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_ngspice_low_pass_corner(tmp_path):
     deck = tmp_path / "rc.sp"
     deck.write_text("rc low-pass\nV1 in 0 dc 0 ac 1\nR1 in out 1k\nC1 out 0 1n\n"
