@@ -44,6 +44,7 @@ def main():
     time = plot["time"].real
     print(f"* code {code}, tones {f1 / 1e9:.4f} and {f2 / 1e9:.4f} GHz at {TONE_DBM} dBm each")
     print(f"iip3_dbm = {twotone.iip3(time, plot['v(rf_out)'].real, f1, f2, TONE_DBM):.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

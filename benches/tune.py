@@ -70,6 +70,7 @@ def main():
     print(f"nf_db = {worst('nf_db', 'max'):.3f}")
     print(f"s11_db = {worst('s11_db', 'max'):.3f}")
     print(f"bw_pct = {rf.worst([100 * f['bandwidth_hz'] / f['centre_hz'] for f in figures], 'max'):.3f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -157,6 +157,7 @@ def main():
     print(f"ready_margin_ns = {rf.worst([r['earliest_ns'] - r['settle_ns'] for r in both], 'min'):.2f}")
     print(f"tone_gain_db = {rf.worst([r['tone_gain_db'] for r in both], 'min'):.3f}")
     print(f"power_mw = {rf.worst([r['power_mw'] for r in both], 'max'):.4f}")
+    print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

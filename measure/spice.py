@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -58,3 +59,10 @@ def run(folder, name, deck):
 
 def plots(folder, name):
     return rawfile.read(Path(folder) / f"{name}.raw")
+
+
+def cpu_seconds():
+    """CPU time of this bench and every ngspice run it waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
