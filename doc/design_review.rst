@@ -29,7 +29,7 @@ corner or one mode fails.
      - high
      - Each resonator node carries five sub-banks whose sources and drains sit
        on string nodes 7, 10, 13, 16 and 19 of 48, so the summed curve spans
-       several hundred millivolts and the largest in-band step is 18 to 23 MHz.
+       several hundred millivolts and the largest in-band step is 18 to 21 MHz.
      - tune.coverage_mhz, tune.step_mhz
    * - R2
      - The coupling of a capacitive centre stub was taken as x/(2+x) instead of
