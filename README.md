@@ -61,6 +61,10 @@ The table below gives every locked row of the specification with its worst figur
 | iip3 | iip3.iip3_dbm | at least -10 dBm | -9.873 | tt | met on the schematic, stretch |
 | net_gain_stretch | tune.gain_db | at least 3 dB | 7.652 | tt | met on the schematic, stretch |
 
+The passbands of the three tuned codes at tt and the centre of every code at each corner are plotted below, from the same run and the schematic, by tools/plot_tuning.py.
+
+![Tuned passbands and centre frequency by code](doc/tuning.png)
+
 ## 3. Ports
 
 The top cell `preselector` (cells/preselector.spice) has these ports, in this order.
