@@ -26,9 +26,9 @@ POINTS_PER_PERIOD = 16
 TAIL = 100e-9
 
 # Transient accuracy
-# The project's reltol of 1e-4 takes 25 CPU minutes for one run with the tone.
-# Trapezoidal steps of a sixteenth of the carrier period at reltol 1e-3 keep the
-# envelope within about 0.1 dB of the AC gain at a third of the cost.
+# At the project's reltol of 1e-4, 40 ns of this transient took 41 CPU seconds,
+# against 17 s at 1e-3. With trapezoidal steps of a sixteenth of the carrier
+# period at 1e-3, the tone gain after ready lies 0.11 to 0.13 dB under the AC gain.
 TRANSIENT_OPTIONS = ".options reltol=1e-3\n"
 
 # Sequencer in the logic simulator

@@ -49,11 +49,11 @@ def test_truncated_binary_fails(tmp_path):
 
 def test_empty_and_missing_raw_fail():
     with pytest.raises(MeasureError, match="empty"):
-        rawfile.read(CASES / "empty.raw")
+        rawfile.read(CASES / "empty_raw.txt")
     with pytest.raises(MeasureError):
-        rawfile.read(CASES / "absent.raw")
+        rawfile.read(CASES / "absent_raw.txt")
     with pytest.raises(MeasureError):
-        rawfile.read(CASES / "garbled.raw")
+        rawfile.read(CASES / "garbled_raw.txt")
 
 
 def test_unknown_vector_fails(tmp_path):
