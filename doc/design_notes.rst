@@ -108,6 +108,13 @@ schematic runs in ngspice.
    (``-s wake_sequencer``), and ready has risen 29 to 30 periods after bias_ok
    in every run since.
 
+3.9 Early bias_ok on a slow supply ramp (open)
+   On a 20 us supply ramp with en high, bias_ok can pulse high for 0.07 to
+   2 us near 0.57 to 0.71 V before it rises for good at 0.86 to 1.04 V. A pulse
+   longer than the 29 counted periods could raise ready before the supply is
+   up. One attempt, a PMOS-gate copy in the supply sense, did not help and was
+   reverted. The port table now requires en to stay low until vdd is in range.
+
 4. Benches
 ----------
 
@@ -117,3 +124,32 @@ schematic runs in ngspice.
    1e-3 in its own deck and limits the step to a sixteenth of the carrier
    period. Its tone gain after ready then lies 0.1 dB under the AC gain at
    typical.
+
+5. Crossings
+------------
+
+The block benches were run once outside the sign-off at the crossings that the
+specification's ranges allow. The macro benches (tune, wake, powerdown) were
+not.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Block bench
+     - Crossings run
+     - Result
+   * - lna_ac and stability, biased by a bench current mirror
+     - ff at -20 C; ff at 85 C and 1.08 V; ss at 85 C with fast passives; ff at
+       -20 C with slow passives
+     - S21 14.4 to 16.3 dB, S11 -11.7 dB or better, NF 1.7 dB or less, mu 1.18
+       or more
+   * - resonator_sweep
+     - ff at -20 C; ff at 85 C and 1.08 V; ss_cold with cap wcs; ff_hot with
+       cap bcs
+     - band covered at each, largest step 24.6 MHz, loss up to 9.12 dB,
+       bandwidth up to 11.02%, rejection 12.9 dB or more. vtune took 471 ns to
+       settle at ss_cold with cap wcs
+   * - startup
+     - ff at -20 C; ff_hot at 1.08 V; ss_cold at 1.32 V
+     - settle 108.5 to 156.4 ns, bias_ok 85.2 ns after en at ff and -20 C
