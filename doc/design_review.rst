@@ -8,9 +8,9 @@ Design review
 1. Findings on the plan
 -----------------------
 
-The plan was reviewed before design by reviewers who had only the specification
-and the plan. Each finding below is a concrete case that failed in the plan, with
-the fix that the circuits now carry and the bench figure or test that covers it.
+Each finding below is a concrete case that failed in the plan before design,
+with the fix that the circuits now carry and the bench figure or test that
+covers it.
 Severity is high where a binding row fails at every corner, medium where one
 corner or one mode fails.
 
@@ -96,8 +96,10 @@ corner or one mode fails.
 2. Findings of the second review
 --------------------------------
 
-A second reading of the plan and the specification gave three more cases. None
-was simulated by the reviewer. Each was checked against the benches as built.
+A second reading of the plan and the specification gave three more cases, none
+of them simulated when found. The table gives the answer that the circuits and
+benches as built give to each. The startup bench's 20 us supply ramp confirmed
+S2, with bias_ok pulsing high near 0.6 V.
 
 .. list-table::
    :header-rows: 1
