@@ -16,7 +16,7 @@ SPACING = 10e6
 TONE_DBM = -30.0
 GRID = 5e6
 RECORD = 2 / SPACING
-LEAD = 40e-9
+RUN_IN = 40e-9
 
 
 def main():
@@ -32,7 +32,7 @@ def main():
     # Two generators in series behind the one 50 ohm source resistor
     source = f"dc 0 sin(0 {amplitude:.6e} {f1:.6e})"
     step = 1 / (f2 * 40)
-    stop = LEAD + RECORD
+    stop = RUN_IN + RECORD
     deck = (f"* iip3 bench at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
             + macro.fixture(corner, source=source, return_node="rf_src2")
             + f"Vrf2 rf_src2 0 dc 0 sin(0 {amplitude:.6e} {f2:.6e})\n"
