@@ -10,8 +10,8 @@ Design review
 
 Each finding below is a concrete case that failed in the plan (Preselector
 architecture) before design, with the fix that the circuits now carry and the
-bench figure or test that covers it. Severity is high where a binding row fails at every corner, medium where one
-corner or one mode fails.
+bench figure or test that covers it. Severity is high where a binding row fails
+at every corner, medium where one corner or one mode fails.
 
 .. list-table::
    :header-rows: 1
