@@ -2,13 +2,16 @@
 # resonator_sweep.py   Resonator and tune DAC over all 32 codes
 # ----------------------------------------------------------------------------
 import os
-import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import MeasureError, rf, spice  # noqa: E402
+
 BAND = (2.36e9, 2.50e9)
-OFFSET = 300e6
 CODES = 32
 LEVELS = 5
 EDGE = 100e-9
@@ -105,57 +108,17 @@ def bits_lines(code=0):
     return "\n".join(lines)
 
 
-def edges(freq, gain_db, peak):
-    """-3 dB edges around the peak index, or None if either is off the grid."""
-    level = gain_db[peak] - 3.0
-    lo = peak
-    while lo > 0 and gain_db[lo] > level:
-        lo -= 1
-    hi = peak
-    while hi < len(gain_db) - 1 and gain_db[hi] > level:
-        hi += 1
-    if gain_db[lo] > level or gain_db[hi] > level:
-        return None
-    f_lo = np.interp(level, [gain_db[lo], gain_db[lo + 1]], [freq[lo], freq[lo + 1]])
-    f_hi = np.interp(level, [gain_db[hi], gain_db[hi - 1]], [freq[hi], freq[hi - 1]])
-    return f_lo, f_hi
-
-
 def code_figures(path):
+    """Passband figures of one code's wrdata file, or None where it has no whole passband."""
     data = np.loadtxt(path)
-    freq, mag = data[:, 0], data[:, 1]
-    gain_db = 20 * np.log10(np.maximum(mag, 1e-12))
-    peak = int(np.argmax(gain_db))
-    found = edges(freq, gain_db, peak)
-    if found is None:
+    freq, gain_db = data[:, 0], rf.db20(np.maximum(data[:, 1], 1e-12))
+    try:
+        band = rf.passband(freq, gain_db)
+        rej_low, rej_high = rf.rejection(freq, gain_db, band)
+    except MeasureError:
         return None
-    f_lo, f_hi = found
-    centre = 0.5 * (f_lo + f_hi)
-    if centre - OFFSET < freq[0] or centre + OFFSET > freq[-1]:
-        return None
-    return dict(
-        centre=centre,
-        gain=float(np.interp(centre, freq, gain_db)),
-        peak=float(gain_db[peak]),
-        bw=(f_hi - f_lo) / centre * 100,
-        rej_low=float(gain_db[peak] - np.interp(centre - OFFSET, freq, gain_db)),
-        rej_high=float(gain_db[peak] - np.interp(centre + OFFSET, freq, gain_db)),
-    )
-
-
-def simulate(folder, name, text):
-    """Run one deck in batch mode; None when ngspice reports a failure."""
-    deck_path = os.path.join(folder, name + ".sp")
-    with open(deck_path, "w") as handle:
-        handle.write(text)
-    run = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(folder, name + ".log"), "w") as handle:
-        handle.write(log)
-    if run.returncode != 0 or "rror" in log:
-        print("ngspice failed, see %s.log" % name, file=sys.stderr)
-        return None
-    return run.stdout
+    return dict(centre=band["centre_hz"], gain=band["gain_db"], peak=band["peak_db"],
+                bw=100 * band["bandwidth_hz"] / band["centre_hz"], rej_low=rej_low, rej_high=rej_high)
 
 
 def main():
@@ -167,9 +130,7 @@ def main():
         codes=CODES,
         folder=folder,
     )
-    stdout = simulate(folder, "resonator_sweep", DECK.format(bits=bits_lines(), **names))
-    if stdout is None:
-        return 1
+    stdout = spice.run(folder, "resonator_sweep", DECK.format(bits=bits_lines(), **names))
 
     operating = {}
     for line in stdout.splitlines():
@@ -205,23 +166,17 @@ def main():
     channels = np.arange(BAND[0], BAND[1] + 0.5e6, 1e6)
     codes = sorted(rows)
     centres = np.array([rows[c]["centre"] for c in codes])
-    distance = np.abs(channels[:, None] - centres[None, :])
-    nearest = distance.argmin(axis=1)
-    coverage = distance.min(axis=1).max()
-    served = sorted({codes[i] for i in nearest})
-
+    served = sorted({codes[rf.nearest_code(centres, channel)] for channel in channels})
+    coverage = rf.coverage(centres, *BAND)
+    step = rf.largest_step(centres, *BAND)
     ordered = np.sort(centres)
-    steps = [b - a for a, b in zip(ordered[:-1], ordered[1:]) if b >= BAND[0] and a <= BAND[1]]
-    step = max(steps) if steps else float("nan")
     # the flat ends of the C-V curve are left out of the order check
     near = [c for c in codes if served[0] - 1 <= c <= served[-1] + 1]
     monotonic = all(rows[b]["centre"] < rows[a]["centre"] for a, b in zip(near[:-1], near[1:]))
 
     # wake of the tune net at the code nearest 2.40 GHz
     wake_code = codes[int(np.abs(centres - 2.40e9).argmin())]
-    stdout = simulate(folder, "wake", WAKE.format(bits=bits_lines(wake_code), **names))
-    if stdout is None:
-        return 1
+    stdout = spice.run(folder, "wake", WAKE.format(bits=bits_lines(wake_code), **names))
     wake = None
     for line in stdout.splitlines():
         fields = line.split()
@@ -269,4 +224,8 @@ def settle_time(path, final, band):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"resonator_sweep: {error}", file=sys.stderr)
+        sys.exit(1)
