@@ -33,10 +33,8 @@ def main():
     source = f"dc 0 sin(0 {amplitude:.6e} {f1:.6e})"
     step = 1 / (f2 * 40)
     stop = RUN_IN + RECORD
-    deck = (f"* iip3 bench at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
-            + macro.fixture(corner, source=source, return_node="rf_src2")
+    deck = (macro.front(corner, "iip3 bench", code, source=source, return_node="rf_src2")
             + f"Vrf2 rf_src2 0 dc 0 sin(0 {amplitude:.6e} {f2:.6e})\n"
-            + macro.bits(code, corner.vdd) + "Cok bias_ok 0 5f\n" + macro.FRONT
             + ".control\nset num_threads=1\n"
             + f"tran {step:.4e} {stop:.4e} 0 {step:.4e}\nwrite iip3.raw v(rf_out)\n.endc\n")
     spice.run(corner.folder, "iip3", deck)

@@ -21,9 +21,7 @@ def noise_deck(corner, chosen):
         lines += [f"noise v(rf_out) vrf lin 3 {centre - 1e6:.6e} {centre + 1e6:.6e}",
                   "setplot previous", "write noise.raw inoise_spectrum"]
     lines += [".endc"]
-    return (f"* tune noise at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
-            + macro.fixture(corner) + macro.bits(0, corner.vdd) + "Cok bias_ok 0 5f\n" + macro.FRONT
-            + "\n".join(lines) + "\n")
+    return macro.front(corner, "tune noise") + "\n".join(lines) + "\n"
 
 
 def main():

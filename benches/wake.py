@@ -68,9 +68,9 @@ def case_deck(corner, code, case):
         start = " uic"
     step = 1 / (TONE * POINTS_PER_PERIOD)
     cards = SEQUENCER_CARDS.format(half=0.5 * vdd, vdd=vdd)
-    return (f"* wake bench, {case} case, at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
-            + macro.fixture(corner, supply=supply, source=tone, enable=enable)
-            + macro.bits(code, vdd) + clock_source(vdd, 3e-9) + cards + macro.FRONT
+    return (macro.front(corner, f"wake bench, {case} case", code, ok_load=False,
+                        supply=supply, source=tone, enable=enable)
+            + clock_source(vdd, 3e-9) + cards
             + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
             + f"tran {step:.4e} {stop:.4e} 0 {step:.4e}{start}\n"
             + f"write {case}.raw v(rf_out) v(en) v(bias_ok) v(ready) v(vdd) i(vdd)\n.endc\n"), amplitude

@@ -43,16 +43,24 @@ def set_code(code, vdd):
     return [f"alter vt{bit} dc = {vdd if code >> bit & 1 else 0}" for bit in range(5)]
 
 
+def front(corner, title, code=0, ok_load=True, **sources):
+    """Title, models, cells, fixture and tune bits around the front end at one code.
+
+    bias_ok is loaded by a sequencer input unless the bench brings the sequencer.
+    """
+    return (f"* {title} at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
+            + fixture(corner, **sources) + bits(code, corner.vdd) + "Cok bias_ok 0 5f\n" * ok_load + FRONT)
+
+
 def sweep_deck(corner, title):
-    """AC deck of the front end over every code, loaded by a sequencer input on bias_ok."""
+    """AC deck of the front end over every code."""
     start, stop, points = SWEEP
     lines = [".control", "set num_threads=1", "set appendwrite"]
     for code in range(CODES):
         lines += set_code(code, corner.vdd)
         lines += [f"ac lin {points} {start} {stop}", "write sweep.raw v(rf_in) v(rf_out)"]
     lines += [".endc"]
-    return (f"* {title} at {corner.name}\n" + corner.preamble("lna", "resonator", "rf_front")
-            + fixture(corner) + bits(0, corner.vdd) + "Cok bias_ok 0 5f\n" + FRONT + "\n".join(lines) + "\n")
+    return front(corner, title) + "\n".join(lines) + "\n"
 
 
 def analyse(plot):
