@@ -7,13 +7,19 @@ PYTHON        := $(VENV)/bin/python
 CONFIG        := signoff/preselector.toml
 STDCELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC         := build/logic
-TYPICAL       := tune wake powerdown stability startup iip3
+LAYOUT        := build/layout
+CORES         := lna_core resonator_core
+MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
+TYPICAL       := tune wake wake_ramp powerdown stability startup iip3
+CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CROSSINGS     := ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_fastpass,ff_hot_slowpass
 
-.PHONY: all build venv logic typical test check clean
+.PHONY: all build venv logic layout typical crossings test check clean
 
 all: build typical
 
-build: venv logic
+build: venv logic layout
 
 # Python environment
 venv: $(VENV)/.done
@@ -34,16 +40,33 @@ $(LOGIC)/wake_sequencer.vvp: $(LOGIC)/wake_sequencer.v
 	iverilog -g2012 -s wake_sequencer -o $@ $< $(STDCELLS)/verilog/sg13g2_stdcell.v \
 	    $(STDCELLS)/verilog/sg13g2_udp.v > $(LOGIC)/iverilog.log 2>&1
 
+# Drawn cores
+# Magic runs in the layout folder, so its scratch files stay out of the tree.
+layout: $(CORES:%=$(LAYOUT)/%.gds)
+
+$(LAYOUT)/%.gds: layout/%.tcl layout/extblock.py
+	mkdir -p $(LAYOUT)
+	rm -f $@
+	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
+	$(KLAYOUT_PY) layout/extblock.py $@
+
 # Macro at typical
 typical: build
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --out build/signoff/typical
 	@cat build/signoff/typical/spec/table.md
 
+# Macro at the aligned corner pairings, outside CI, about 30 minutes on 8 cores
+crossings: build
+	signoff sim benches/crossings.toml tune stability startup powerdown wake --corner $(CROSSINGS) \
+	    --samples 0 --out build/signoff/crossings
+	@cat build/signoff/crossings/spec/table.md
+
 test: venv
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration runs, even after one fails, so CI prints each verdict.
 check: build test
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

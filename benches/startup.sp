@@ -3,6 +3,8 @@ Bias reference start-up from a forced zero state
 * startup.sp   Bias reference start-up from zero
 * ----------------------------------------------------------------------------
 
+.include cells/lna.spice
+
 .param tramp = 20u
 .param toff  = 30u
 .param ton   = 32u
@@ -24,11 +26,12 @@ Xdut  en ibias_m pchg bias_ok vdd vss bias_ref
 
 * the ammeter sits in the replica branch, which is what the LNA mirrors
 Vmeas ibias_m ibias 0
-* LNA replica (1/37.5 of the 3.75 mA device) and its gate filter capacitor
-XMR   ibias ibias vss vss sg13_lv_nmos w=7u l=0.13u ng=2 ad=1.33p as=2.66p pd=9.38u ps=18.8u
-XCF   ibias vss cap_cmim w=36.5u l=36.5u
-XWR   ibias vss cparasitic c=20f
-XWO1  pchg  vss cparasitic c=10f
+
+* The load is the LNA itself, because its cascode gates and replica stack
+* hold ibias near 0.8 V, where the output mirror has the least headroom.
+Xlna  rf_in lna_out ibias pchg vdd vss lna
+Rsrc  rf_in vss 50
+Rload lna_out vss 50
 XWO2  bias_ok vss cparasitic c=5f
 
 * forced zero state of the core

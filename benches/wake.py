@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # wake.py   Wake-up of the whole macro with a 2.4 GHz tone
 # ----------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -131,6 +132,10 @@ def measure_case(plot, vdd, amplitude, final_db, case):
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("case", choices=("enable", "ramp"))
+    case = parser.parse_args().case
+
     corner = spice.Corner()
     if not SEQUENCER.is_file():
         raise MeasureError(f"{SEQUENCER} is missing; run make logic")
@@ -143,20 +148,17 @@ def main():
     final_db = rf.level_at(bands[code]["freq"], bands[code]["gain"], TONE)
     print(f"* code {code}, centre {centres[code] / 1e9:.4f} GHz, AC gain at 2.40 GHz {final_db:.3f} dB")
 
-    results = {}
-    for case in ("enable", "ramp"):
-        deck, amplitude = case_deck(corner, code, case)
-        spice.run(corner.folder, case, deck)
-        (plot,) = spice.plots(corner.folder, case)
-        results[case] = measure_case(plot, corner.vdd, amplitude, final_db, case)
-        print("* " + case + ": " + ", ".join(f"{key} {value:.3f}" for key, value in results[case].items()))
+    deck, amplitude = case_deck(corner, code, case)
+    spice.run(corner.folder, case, deck)
+    (plot,) = spice.plots(corner.folder, case)
+    result = measure_case(plot, corner.vdd, amplitude, final_db, case)
+    print("* " + case + ": " + ", ".join(f"{key} {value:.3f}" for key, value in result.items()))
 
-    both = results.values()
-    print(f"settle_ns = {rf.worst([r['settle_ns'] for r in both], 'max'):.2f}")
-    print(f"ready_ns = {rf.worst([r['ready_ns'] for r in both], 'max'):.2f}")
-    print(f"ready_margin_ns = {rf.worst([r['earliest_ns'] - r['settle_ns'] for r in both], 'min'):.2f}")
-    print(f"tone_gain_db = {rf.worst([r['tone_gain_db'] for r in both], 'min'):.3f}")
-    print(f"power_mw = {rf.worst([r['power_mw'] for r in both], 'max'):.4f}")
+    print(f"settle_ns = {result['settle_ns']:.2f}")
+    print(f"ready_ns = {result['ready_ns']:.2f}")
+    print(f"ready_margin_ns = {result['earliest_ns'] - result['settle_ns']:.2f}")
+    print(f"tone_gain_db = {result['tone_gain_db']:.3f}")
+    print(f"power_mw = {result['power_mw']:.4f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -10,7 +10,7 @@
 XM1 casc gate src vss sg13_lv_nmos w=262.5u l=0.13u ng=75
 + ad=50.4p as=50.4p pd=294.8u ps=294.8u
 * cascode, same width as M1 for the least headroom
-XM2 drain vdd casc vss sg13_lv_nmos w=262.5u l=0.13u ng=75
+XM2 drain ibias casc vss sg13_lv_nmos w=262.5u l=0.13u ng=75
 + ad=50.4p as=50.4p pd=294.8u ps=294.8u
 
 * input DC block, 4 pF so that Lg stays small
@@ -29,31 +29,35 @@ XRo lna_out vss vss rppd w=1u l=4u b=0
 * ----------------------------------------------------------------------------
 * Replica bias and gate filter
 * ----------------------------------------------------------------------------
+* The replica has a cascode of its own, and both cascode gates sit on ibias,
+* so replica_drain follows casc at every corner and supply. With the cascode
+* gate on vdd, M1 and the replica saw different drain voltages and the ratio
+* moved from 31 to 44.
+
 * replica, two fingers of M1's 3.5 um for a ratio of 37.5
-XM3 ibias ibias vss vss sg13_lv_nmos w=7u l=0.13u ng=2
+XM3 replica_drain replica vss vss sg13_lv_nmos w=7u l=0.13u ng=2
 + ad=1.33p as=2.38p pd=7.76u ps=15.36u
+* replica cascode, two fingers of M2's 3.5 um
+XM5 replica ibias replica_drain vss sg13_lv_nmos w=7u l=0.13u ng=2
++ ad=1.33p as=2.38p pd=7.76u ps=15.36u
+
+* 2.1 kohm, holds the cascode gates about 0.22 V over the replica gate.
+* A larger drop starves bias_ref's output mirror at ss_cold.
+XRs ibias replica vss rppd w=1u l=8u b=0
+
 * reference noise filter, 2 pF
-XCf ibias vss cap_cmim w=36.5u l=36.5u
+XCf replica vss cap_cmim w=36.5u l=36.5u
 
 * 20 kohm to the gate, tau near 90 ns with the 4.4 pF on the gate
-XR1 ibias gate vss rppd w=0.5u l=38.6u b=0
+XR1 replica gate vss rppd w=0.5u l=38.6u b=0
 * pre-charge switch, shorts R1 while pchg is high
-XM4 ibias pchg gate vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM4 replica pchg gate vss sg13_lv_nmos w=2u l=0.13u ng=1
 + ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
 * ----------------------------------------------------------------------------
-* Supply decoupling at the cascode gate
+* Cascode gate bypass
 * ----------------------------------------------------------------------------
-XCdec vdd vss cap_cmim w=36.5u l=36.5u
+* 4 pF, since 2 pF cost 0.4 dB of gain
+XCdec ibias vss cap_cmim w=51.6u l=51.6u
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-XW1 gin     vss cparasitic c=5f
-XW2 gate    vss cparasitic c=10f
-XW3 src     vss cparasitic c=10f
-XW4 casc    vss cparasitic c=5f
-XW5 drain   vss cparasitic c=10f
-XW6 lna_out vss cparasitic c=10f
-XW7 ibias   vss cparasitic c=5f
 .ends lna_core

@@ -21,8 +21,10 @@ XMINE   en_b    en      vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=
 XMH     top     en_b    vdd     vdd  sg13_lv_pmos w=24u l=0.13u ng=4 ad=5.46p as=5.46p pd=31.8u ps=31.8u   $ drops under 1% of the string at ss_cold
 
 * string
-* Code k takes node 14+k of 48 equal units, so vtune spans 0.29 to 0.94 of vdd.
-* The levels sit on nodes 7, 10, 13, 16 and 19, 63 mV apart at 1.2 V.
+* Code 0 takes node 12 and code k takes node 13+k of 48 equal units, so vtune
+* spans about 0.25 to 0.90 of vdd. The levels sit on nodes 7, 10, 13, 16 and 19,
+* 73 mV apart at 1.2 V. The double step from code 0 to 1 reaches the band only
+* at ff, where the banks are already near their depletion floor.
 XR1     vss     s1      vss  rppd w=3u l=0.7u b=0   $ 84 ohm unit, 4.0 kohm in all
 XR2     s1      s2      vss  rppd w=3u l=0.7u b=0
 XR3     s2      s3      vss  rppd w=3u l=0.7u b=0
@@ -75,70 +77,70 @@ XR48    s47     top     vss  rppd w=3u l=0.7u b=0
 * switch tree
 * Both devices of a gate are weak near mid-rail at ss_cold, so the gates are
 * wide enough to keep the tune net time constant under 80 ns.
-XMN0_0L s14     tune0_b t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ pmos carries the band codes at ss_cold
-XMP0_0L s14     tune0   t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_0H s15     tune0   t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_0H s15     tune0_b t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_1L vlev4   tune0_b t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_1L vlev4   tune0   t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_1H s17     tune0   t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_1H s17     tune0_b t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_2L s18     tune0_b t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_2L s18     tune0   t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_2H vlev5   tune0   t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_2H vlev5   tune0_b t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_3L s20     tune0_b t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_3L s20     tune0   t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_3H s21     tune0   t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_3H s21     tune0_b t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_4L s22     tune0_b t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_4L s22     tune0   t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_4H s23     tune0   t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_4H s23     tune0_b t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_5L s24     tune0_b t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_5L s24     tune0   t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_5H s25     tune0   t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_5H s25     tune0_b t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_6L s26     tune0_b t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_6L s26     tune0   t0_6    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_6H s27     tune0   t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_6H s27     tune0_b t0_6    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_7L s28     tune0_b t0_7    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_7L s28     tune0   t0_7    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_7H s29     tune0   t0_7    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_7H s29     tune0_b t0_7    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_8L s30     tune0_b t0_8    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_8L s30     tune0   t0_8    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_8H s31     tune0   t0_8    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_8H s31     tune0_b t0_8    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_9L s32     tune0_b t0_9    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_9L s32     tune0   t0_9    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_9H s33     tune0   t0_9    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_9H s33     tune0_b t0_9    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_10L s34     tune0_b t0_10   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_10L s34     tune0   t0_10   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_10H s35     tune0   t0_10   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_10H s35     tune0_b t0_10   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_11L s36     tune0_b t0_11   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_11L s36     tune0   t0_11   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_11H s37     tune0   t0_11   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_11H s37     tune0_b t0_11   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_12L s38     tune0_b t0_12   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_12L s38     tune0   t0_12   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_12H s39     tune0   t0_12   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_12H s39     tune0_b t0_12   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_13L s40     tune0_b t0_13   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_13L s40     tune0   t0_13   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_13H s41     tune0   t0_13   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_13H s41     tune0_b t0_13   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_14L s42     tune0_b t0_14   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_14L s42     tune0   t0_14   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_14H s43     tune0   t0_14   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_14H s43     tune0_b t0_14   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_15L s44     tune0_b t0_15   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_15L s44     tune0   t0_15   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_15H s45     tune0   t0_15   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_15H s45     tune0_b t0_15   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_0L s12     tune0_b t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ pmos carries the band codes at ss_cold
+XMP0_0L s12     tune0   t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_0H s14     tune0   t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_0H s14     tune0_b t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_1L s15     tune0_b t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_1L s15     tune0   t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_1H vlev4   tune0   t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_1H vlev4   tune0_b t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_2L s17     tune0_b t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_2L s17     tune0   t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_2H s18     tune0   t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_2H s18     tune0_b t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_3L vlev5   tune0_b t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_3L vlev5   tune0   t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_3H s20     tune0   t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_3H s20     tune0_b t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_4L s21     tune0_b t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_4L s21     tune0   t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_4H s22     tune0   t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_4H s22     tune0_b t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_5L s23     tune0_b t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_5L s23     tune0   t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_5H s24     tune0   t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_5H s24     tune0_b t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_6L s25     tune0_b t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_6L s25     tune0   t0_6    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_6H s26     tune0   t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_6H s26     tune0_b t0_6    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_7L s27     tune0_b t0_7    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_7L s27     tune0   t0_7    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_7H s28     tune0   t0_7    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_7H s28     tune0_b t0_7    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_8L s29     tune0_b t0_8    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_8L s29     tune0   t0_8    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_8H s30     tune0   t0_8    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_8H s30     tune0_b t0_8    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_9L s31     tune0_b t0_9    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_9L s31     tune0   t0_9    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_9H s32     tune0   t0_9    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_9H s32     tune0_b t0_9    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_10L s33     tune0_b t0_10   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_10L s33     tune0   t0_10   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_10H s34     tune0   t0_10   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_10H s34     tune0_b t0_10   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_11L s35     tune0_b t0_11   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_11L s35     tune0   t0_11   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_11H s36     tune0   t0_11   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_11H s36     tune0_b t0_11   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_12L s37     tune0_b t0_12   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_12L s37     tune0   t0_12   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_12H s38     tune0   t0_12   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_12H s38     tune0_b t0_12   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_13L s39     tune0_b t0_13   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_13L s39     tune0   t0_13   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_13H s40     tune0   t0_13   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_13H s40     tune0_b t0_13   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_14L s41     tune0_b t0_14   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_14L s41     tune0   t0_14   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_14H s42     tune0   t0_14   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_14H s42     tune0_b t0_14   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_15L s43     tune0_b t0_15   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_15L s43     tune0   t0_15   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_15H s44     tune0   t0_15   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_15H s44     tune0_b t0_15   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN1_0L t0_0    tune1_b t1_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
 XMP1_0L t0_0    tune1   t1_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
 XMN1_0H t0_1    tune1   t1_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u

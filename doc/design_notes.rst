@@ -5,9 +5,9 @@
 Design notes
 ============
 
-Each note below is a failure met in simulation while the first circuits were
-built, with its cause and the fix now in the cells or benches. All runs were
-schematic runs in ngspice.
+Each note below is a failure met in simulation or layout while the circuits
+were built, with its cause and the fix now in the cells, layout scripts or
+benches. Runs are schematic runs in ngspice unless a note says extracted.
 
 1. Amplifier
 ------------
@@ -63,6 +63,42 @@ schematic runs in ngspice.
    MOSCAPs, so their simulated Q of about 400 is too high. A hand estimate for
    l = 0.35 um gives about 70. The loss figures are optimistic by that
    difference until a distributed model or a measurement is available.
+   Note 2.8 bounds it from the other side.
+
+2.5 Tuning span lost to extraction
+   On the first schematic the highest code at ff_hot centred at 2.494 GHz and
+   reached the 2.50 GHz channel only through the coverage tolerance. The first
+   extraction of the drawn core put 22.5 fF on node_a and node_b against the
+   10 fF estimate, about 15 fF of it from the generator's own MOSCAP fingers,
+   and the extracted devices drop the kit's estimated layout capacitance
+   (pre_layout=0). The top code at ff_hot fell to 2.464 GHz. The MOSCAP width
+   went from 52 to 56.5 um a node, code 0 moved one string unit down, and the
+   node cmim was cut from 54 to 42 fF on the schematic and then to 33 fF on
+   the extracted core. The span now reaches 2.515 GHz and 2.345 GHz with about
+   9 MHz to spare at ff_hot and ss_hot.
+
+2.6 Double step at ss_cold
+   A first attempt spread the top four codes over two string units each. At
+   ss_cold the C-V curve is still steep near 0.9 V, and that step was 32 MHz.
+   Only code 0 now takes a double step, which reaches the band only at ff,
+   where the curve is flat.
+
+2.7 Depletion floor at ff_hot
+   At ff_hot the banks are at their depletion floor at code 0, and code 0 to 1
+   moved the centre by only 6 MHz. Moving the code window no longer raised the
+   top of the span. Only the fixed capacitance and the MOSCAP minimum set it,
+   so the node cmim is the lever there.
+
+2.8 MOSCAP loss in the kit's RF mode
+   With rfmode=1 on the ten MOSCAPs (non-quasi-static channel, a fixed 40 ohm
+   gate resistance, and a card with about 15% more gate capacitance), one tune
+   run at ss_hot on the schematic lost 1.8 dB of gain (5.35 to 3.57 dB), moved
+   the span down by 33 to 60 MHz and brought rej_high_db from 12.79 to
+   9.44 dB, under the 10 dB limit. ff_hot_slowpass gave 2.94 dB of gain,
+   9.02 dB of upper rejection and a 26.1 MHz step. The 40 ohm gate resistance
+   makes this a pessimistic bound, and the sign-off runs use the default
+   mode. The net gain keeps its margin under the bound. The upper rejection
+   does not, and it stays an open risk of the MOSCAP model.
 
 3. Bias reference and sequencer
 -------------------------------
@@ -125,6 +161,21 @@ schematic runs in ngspice.
    period. Its tone gain after ready then lies 0.1 dB under the AC gain at
    typical.
 
+4.2 Two wake cases in one bench
+   The en-edge and supply-ramp cases ran one after the other in one command,
+   about 25 CPU minutes a corner, which set the wall time of CI. They are now
+   the benches wake and wake_ramp, which signoff runs side by side. The ramp
+   case took 683 CPU seconds at tt on the schematic.
+
+4.3 Extraction with merged fingers
+   Magic's own extraction lists every finger as a device, which doubles the
+   devices of a wake transient. An extraction with Magic's ext2spice merge
+   option was tried. Magic drops the rppd bodies of a hierarchical GDS, the
+   merged MOS lines lacked pre_layout=0 (so the span sat 40 MHz low), and with
+   both mended the AC sweep of one corner had not finished after 5 CPU minutes
+   against 50 s with signoff's extraction. The benches use signoff's own
+   extraction, and CI pays for the extra devices.
+
 5. Crossings
 ------------
 
@@ -153,3 +204,31 @@ not.
    * - startup
      - ff at -20 C; ff_hot at 1.08 V; ss_cold at 1.32 V
      - settle 108.5 to 156.4 ns, bias_ok 85.2 ns after en at ff and -20 C
+
+6. Layout
+---------
+
+6.1 Device placement
+   The kit's Magic generators reset the box before they draw, so a device does
+   not land at the box. Each device is drawn in a cell of its own and placed
+   by getcell.
+
+6.2 Guard ring against the gate pad
+   With the bottom gate contact off, the MOSCAP generator puts its guard ring
+   0.22 um from the gates, and pSD.j asks for 0.30 um. set_y_to_guard moves the
+   ring out by 0.15 um.
+
+6.3 TopVia1 enclosure
+   Magic places TopVia1 cuts 0.37 um inside the via box, and TV1.d asks for
+   0.42 um of TopMetal1. TopMetal1 is grown by 0.1 um around every TopVia1
+   stack.
+
+6.4 rppd without EXTBlock
+   Magic writes rppd without the EXTBlock layer, so the kit's decks see no
+   resistor. layout/extblock.py adds it over every rppd body after Magic.
+
+6.5 Node capacitance of the first floorplan
+   The first resonator floorplan put the MOSCAP rows on the pitch of the level
+   bypass cmim, with a 100 um Metal5 spine, and node_a carried 29.4 fF. The
+   sub-banks are now stacked under the taps with the level nets fanned out to
+   their cmim, and node_a carries 22.5 fF (node_b 22.3 fF).

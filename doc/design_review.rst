@@ -132,3 +132,59 @@ S2, with bias_ok pulsing high near 0.6 V.
        bench reports ready_ns for the latest phase and ready_margin_ns for the
        earliest, both derived from the simulated release time.
      - wake.ready_ns, wake.ready_margin_ns
+
+3. Findings on the first-cut circuit
+------------------------------------
+
+A reading of the first-cut circuit and its sign-off run, before any cell was
+drawn, gave five more cases. C1 was the one that the first extraction would
+break. The table gives the fix as built and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - C1
+     - At ff_hot the highest code centred at 2.494 GHz, so the 2.50 GHz channel
+       was covered only through the coverage tolerance, and every 10 fF of
+       extracted node capacitance moves the span down by 20 to 33 MHz. The
+       first extraction took the top code at ff_hot to 2.464 GHz.
+     - high
+     - MOSCAP width 56.5 um a node (was 52 um), code 0 one string unit lower,
+       and the node cmim re-centred on the extracted core at 33 fF (was 54 fF).
+     - tune.span_low_ghz and tune.span_high_ghz at every corner, crossing and
+       sample, README section 2
+   * - C2
+     - With bias_ref the LNA drew 2.86 mA at ss_cold and 4.84 mA at ff_hot, at
+       the edge of the 30% gate under which stability prints mu.
+     - medium
+     - LNA_C2_FIX
+     - stability.id_ma at every corner and crossing
+   * - C3
+     - The wake bench ran its two transients in series, 25 CPU minutes a
+       corner, and extraction adds a device for every drawn finger.
+     - medium
+     - The en-edge case (bench wake, the locked rows) and the supply-ramp case
+       (bench wake_ramp, rows of the project's own with the same limits) run
+       side by side. The port table allows en tied to the supply only for a
+       supply ramp of 100 ns or less, the case simulated.
+     - wake and wake_ramp CPU times, README section 6
+   * - C4
+     - The quasi-static MOSCAP model leaves out the channel resistance, so the
+       loss is optimistic.
+     - medium
+     - One tune run at ss_hot with rfmode=1 on the MOSCAPs bounds it: 1.8 dB
+       less gain, and upper rejection 9.44 dB against the 10 dB limit. The
+       gain keeps its margin. The upper rejection under this bound is listed
+       as an open risk in the README.
+     - design note 2.8
+   * - C5
+     - The macro benches were never run at the crossings.
+     - medium
+     - CROSSING_RESULT
+     - make crossings, design notes section 5

@@ -9,9 +9,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-
-def table(values, limits):
-    specs = tomllib.loads(Path(limits).read_text())["spec"]
+def table(values, *configurations):
+    specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
     rows = list(csv.DictReader(open(values)))
     lines = ["| Row | Figure | Limit | Worst | Corner | Status |", "|---|---|---|---|---|---|"]
     for spec in specs:
@@ -25,7 +24,7 @@ def table(values, limits):
             continue
         worst = max(found) if "max" in spec else min(found)
         met = worst[0] <= spec["max"] if "max" in spec else worst[0] >= spec["min"]
-        status = ("met" if met else "not met") + " on the schematic" + (", stretch" if spec.get("stretch") else "")
+        status = ("met" if met else "not met") + (", stretch" if spec.get("stretch") else "")
         lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | {worst[0]:g} | {worst[1]} | {status} |")
     return "\n".join(lines)
 
@@ -33,4 +32,5 @@ def table(values, limits):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         sys.exit("usage: results_table.py RUN_FOLDER  (holding spec/values.csv)")
-    print(table(Path(sys.argv[1]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml"))
+    print(table(Path(sys.argv[1]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
+                ROOT / "signoff/preselector.toml"))
