@@ -44,7 +44,7 @@ $(LOGIC)/wake_sequencer.vvp: $(LOGIC)/wake_sequencer.v
 # Magic runs in the layout folder, so its scratch files stay out of the tree.
 layout: $(CORES:%=$(LAYOUT)/%.gds)
 
-$(LAYOUT)/%.gds: layout/%.tcl layout/extblock.py
+$(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	mkdir -p $(LAYOUT)
 	rm -f $@
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1

@@ -15,8 +15,8 @@ XMI4 en_i enb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 * Beta multiplier, 10 uA a branch near weak inversion
 * ----------------------------------------------------------------------------
 * mirror pair
-XMP1 vcn  vgp  vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=12.3u ps=15.4u   $ 1 um fingers like every copy of vgp
-XMP2 vgp  vgp  vdd vdd sg13_lv_pmos w=8u l=2u ng=8 ad=1.36p as=1.7p pd=12.3u ps=15.4u   $ diode of the mirror pair
+XMP1 vcn  vgp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.72p as=3.06p pd=24.6u ps=27.7u   $ 1 um fingers like every copy of vgp
+XMP2 vgp  vgp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.72p as=3.06p pd=24.6u ps=27.7u   $ diode of the mirror pair
 
 * unit device and its four-fold partner
 XMN1  vgn vgn  vss  vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ W/L of 25 keeps 10 uA near weak inversion
@@ -50,7 +50,10 @@ XW8  vcn  vss cparasitic c=3f
 * ----------------------------------------------------------------------------
 * Output mirror, ten times the branch current
 * ----------------------------------------------------------------------------
-XMP3 ibias vgp vdd vdd sg13_lv_pmos w=80u l=2u ng=80 ad=13.6p as=13.8p pd=123u ps=125u   $ 80 fingers of XMP2's 1 um for a ratio of 10
+* The LNA's cascoded replica holds ibias near 0.87 V, so the vgp devices are
+* twice the first cut's width to keep this mirror out of triode between 90%
+* and 100% of a 1.08 V supply.
+XMP3 ibias vgp vdd vdd sg13_lv_pmos w=160u l=2u ng=160 ad=27.2p as=27.4p pd=246u ps=248u   $ 160 fingers of XMP2's 1 um for a ratio of 10
 XW4  ibias vss cparasitic c=10f
 
 * ----------------------------------------------------------------------------
@@ -88,7 +91,7 @@ XMD2 vgp en_i vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 * both, and the injection stops on A.
 
 * detector A
-XMP4A deta  vgp  vdd   vdd sg13_lv_pmos w=1u    l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ eighth copy of the vgp branch
+XMP4A deta  vgp  vdd   vdd sg13_lv_pmos w=2u    l=2u ng=2 ad=0.17p as=0.34p pd=1.34u ps=2.68u   $ eighth copy of the vgp branch
 XMC4A deta  vcn  ndca  vss sg13_lv_nmos w=1.25u l=1u ad=0.43p as=0.43p pd=3.18u ps=3.18u   $ eighth of XMC2
 XMN3A ndca  vgn  ndeta vss sg13_lv_nmos w=12.5u l=1u ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1, an eighth of the four copies
 XR2A  ndeta vss  vss   rppd w=1u l=290u b=0   $ 75 kohm, 1.25 times eight times XR1
@@ -139,7 +142,7 @@ XMK10 bias_ok sup_n nok2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.
 * ----------------------------------------------------------------------------
 * Pre-charge timer, about 300 ns from the reference current
 * ----------------------------------------------------------------------------
-XMP5 tmr vgp vdd vdd sg13_lv_pmos w=1u l=2u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ eighth copy, 1.25 uA into XC1
+XMP5 tmr vgp vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ad=0.17p as=0.34p pd=1.34u ps=2.68u   $ eighth copy, 1.25 uA into XC1
 XMN6 tmr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ empties XC1 in power-down
 XC1  tmr vss cap_cmim w=20u l=20u   $ 0.6 pF, 0.6 V in about 300 ns at 1.25 uA
 

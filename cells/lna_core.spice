@@ -41,9 +41,9 @@ XM3 replica_drain replica vss vss sg13_lv_nmos w=7u l=0.13u ng=2
 XM5 replica ibias replica_drain vss sg13_lv_nmos w=7u l=0.13u ng=2
 + ad=1.33p as=2.38p pd=7.76u ps=15.36u
 
-* 2.1 kohm, holds the cascode gates about 0.22 V over the replica gate.
-* A larger drop starves bias_ref's output mirror at ss_cold.
-XRs ibias replica vss rppd w=1u l=8u b=0
+* 1.8 kohm, holds the cascode gates about 0.19 V over the replica gate.
+* A larger drop starves bias_ref's output mirror at ss, cold and low supply.
+XRs ibias replica vss rppd w=1u l=6.8u b=0
 
 * reference noise filter, 2 pF
 XCf replica vss cap_cmim w=36.5u l=36.5u

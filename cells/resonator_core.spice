@@ -12,8 +12,8 @@ XCX     res_in  rf_out  cap_cmim w=8.7u l=8.7u   $ zero pair, nearer one above t
 * XCNA and XCNB are the re-centring reserve. After extraction, shrink both by
 * the capacitance added to node_a and node_b, which moves the span down by
 * 20 to 33 MHz for every 10 fF a node.
-XCNA    node_a  vss     cap_cmim w=4.65u l=4.65u   $ 33 fF, re-centred on the extracted core
-XCNB    node_b  vss     cap_cmim w=4.65u l=4.65u
+XCNA    node_a  vss     cap_cmim w=4.3u l=4.3u   $ 28 fF, re-centred on the extracted core
+XCNB    node_b  vss     cap_cmim w=4.3u l=4.3u
 
 * MOSCAP sub-banks
 * Inversion-mode, staggered source and drain levels spread the summed C-V curve.

@@ -38,6 +38,39 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    ngspice 45 crashes on ``meas sp X when s21=<earlier result>``. The decks
    avoid that form.
 
+1.6 Current spread against the replica
+   With bias_ref the LNA drew 2.86 mA at ss_cold and 4.84 mA at ff_hot,
+   although bias_ref's output spans only 90.6 to 115 uA. The ratio of M1 to
+   the replica ran from 31 to 44 against 37.5, because M1's drain followed the
+   supply through the cascode, whose gate was on vdd, while the diode replica
+   sat at its own Vgs. The replica now has a cascode of its own (XM5), and
+   both cascode gates sit on ibias, 0.22 V above the replica gate through XRs.
+   The ratio holds at 36.2 to 38.1 and the drain current at 3.23 to 4.29 mA
+   over the corners and crossings. M1's drain now sits at 0.22 to 0.25 V.
+
+1.7 Cascode gate bypass
+   With the cascode gate off the supply, a 2 pF bypass (33 ohm at 2.4 GHz)
+   cost 0.4 dB of gain. It is 4 pF.
+
+1.8 Level shift starving the reference
+   A 0.3 V drop across XRs left bias_ref's output mirror without headroom at
+   ss_cold, where the reference fell to 84 uA and the LNA to 3.05 mA. XRs is
+   sized for about 0.22 V. The startup bench now loads bias_ref with the LNA
+   itself, because a plain diode replica held ibias 0.2 V lower than the real
+   load does.
+
+1.9 Stability of the drawn core
+   The first extracted LNA gave mu of 1.085. Full-height Metal2 on the finger
+   columns coupled 77 fF from M2's drain to casc. The main devices now carry
+   only short staggered pads in their strap bands, the coupling is 40 fF, and
+   mu is 1.12 or more.
+
+1.10 Gain of the drawn core (open)
+   The extracted LNA gives about 1.1 dB less S21 than its schematic. In a test
+   copy 0.5 dB came from the 17.6 fF from casc to gate and 0.26 dB from drain
+   to gate, and the added drain capacitance moves the output resonance low.
+   Ld was not re-tuned for the drawn drain load.
+
 2. Resonator and tuning DAC
 ---------------------------
 
@@ -89,16 +122,37 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    top of the span. Only the fixed capacitance and the MOSCAP minimum set it,
    so the node cmim is the lever there.
 
-2.8 MOSCAP loss in the kit's RF mode
-   With rfmode=1 on the ten MOSCAPs (non-quasi-static channel, a fixed 40 ohm
-   gate resistance, and a card with about 15% more gate capacitance), one tune
-   run at ss_hot on the schematic lost 1.8 dB of gain (5.35 to 3.57 dB), moved
-   the span down by 33 to 60 MHz and brought rej_high_db from 12.79 to
-   9.44 dB, under the 10 dB limit. ff_hot_slowpass gave 2.94 dB of gain,
-   9.02 dB of upper rejection and a 26.1 MHz step. The 40 ohm gate resistance
-   makes this a pessimistic bound, and the sign-off runs use the default
-   mode. The net gain keeps its margin under the bound. The upper rejection
-   does not, and it stays an open risk of the MOSCAP model.
+2.8 MOSCAP loss in the kit's RF mode (open)
+   The kit's rfmode=1 turns on the non-quasi-static channel, adds a fixed
+   40 ohm gate resistance to each instance and uses a card with about 15% more
+   gate capacitance. With it on the ten MOSCAPs, one tune run at ss_hot on the
+   final schematic (both cores as schematics) gave the figures below against
+   the same run in the default mode.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - MOSCAP mode
+        - Gain (dB)
+        - Rejection low / high (dB)
+        - Lowest / highest centre (GHz)
+        - Largest step (MHz)
+      * - default
+        - 5.32
+        - 14.53 / 12.32
+        - 2.382 / 2.837
+        - 20.9
+      * - rfmode=1
+        - 3.13
+        - 11.52 / 8.27
+        - 2.318 / 2.801
+        - 24.5
+
+   The 40 ohm gate resistance does not scale with the fingers, so this is a
+   pessimistic bound, and the sign-off runs use the default mode. The net gain
+   keeps its margin under the bound. The upper rejection does not, and it stays
+   an open risk of the MOSCAP model. An earlier run of the same kind, before the
+   node cmim was re-centred, gave 9.44 dB of upper rejection.
 
 3. Bias reference and sequencer
 -------------------------------
@@ -232,3 +286,12 @@ not.
    bypass cmim, with a 100 um Metal5 spine, and node_a carried 29.4 fF. The
    sub-banks are now stacked under the taps with the level nets fanned out to
    their cmim, and node_a carries 22.5 fF (node_b 22.3 fF).
+
+6.6 Open resistor end in the LNA
+   A via box that snapped to 0.195 um produced no Via2 cut, and LVS found one
+   end of XRs open. Via boxes are 0.24 um.
+
+6.7 Magic's own rules in the LNA
+   Magic's check found Via4 too close to a MIM bottom plate (MIM.i), a
+   TopMetal1 notch at a via stack and Metal2 under minimum area on the single
+   finger gate bars. The vias were moved out onto tabs and the metal padded.

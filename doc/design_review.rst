@@ -163,7 +163,10 @@ break. The table gives the fix as built and the run that covers it.
      - With bias_ref the LNA drew 2.86 mA at ss_cold and 4.84 mA at ff_hot, at
        the edge of the 30% gate under which stability prints mu.
      - medium
-     - LNA_C2_FIX
+     - The replica has a cascode of its own and both cascode gates sit on
+       ibias, so the replica's drain follows M1's. The current holds at 3.23
+       to 4.29 mA over the corners and crossings, and at 3.50 to 3.93 mA over
+       the mismatch samples with the drawn core.
      - stability.id_ma at every corner and crossing
    * - C3
      - The wake bench ran its two transients in series, 25 CPU minutes a
@@ -178,10 +181,10 @@ break. The table gives the fix as built and the run that covers it.
      - The quasi-static MOSCAP model leaves out the channel resistance, so the
        loss is optimistic.
      - medium
-     - One tune run at ss_hot with rfmode=1 on the MOSCAPs bounds it: 1.8 dB
-       less gain, and upper rejection 9.44 dB against the 10 dB limit. The
-       gain keeps its margin. The upper rejection under this bound is listed
-       as an open risk in the README.
+     - One tune run at ss_hot with rfmode=1 on the MOSCAPs bounds it: 2.2 dB
+       less gain (3.13 dB left), and upper rejection 8.27 dB against the 10 dB
+       limit. The gain keeps its margin. The upper rejection under this bound
+       is an open risk, listed in signoff/pending and the README.
      - design note 2.8
    * - C5
      - The macro benches were never run at the crossings.

@@ -18,7 +18,7 @@ set filter_cap    36.5
 set match_cap     17.5
 set extra_cap     5.8
 set shift_w       1.0
-set shift_l       8.0
+set shift_l       6.8
 set gate_res_w    0.5
 set gate_res_l    38.6
 set load_res_w    1.0
@@ -38,15 +38,7 @@ set rail_gap      0.4
 # ----------------------------------------------------------------------------
 # Drawing helpers
 # ----------------------------------------------------------------------------
-proc um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] draw.tcl]
 
 # Square via stack centred on (x, y), from metal level bottom to level top
 # (6 is TopMetal1), each metal grown by 0.1 um around the cuts.
@@ -63,22 +55,6 @@ proc stack {x y size bottom top} {
     }
 }
 
-proc device {name generator parameters} {
-    load $name -silent
-    box values 0 0 0 0
-    sg13g2::${generator}_draw [dict merge [sg13g2::${generator}_defaults] $parameters]
-}
-
-# Extent of one layer in a device cell, as {x1 y1 x2 y2}.
-proc extent {name layer} {
-    load $name -silent
-    box values -200um -200um 200um 200um
-    select area $layer
-    set bounds [select bbox]
-    select clear
-    return $bounds
-}
-
 # Drawn bounding box of a device cell
 proc bbox {name} {
     load $name -silent
@@ -86,19 +62,6 @@ proc bbox {name} {
     set bounds [box values]
     select clear
     return $bounds
-}
-
-proc place {name x y {orientation 0}} {
-    getcell $name $orientation child 0 0 parent [um $x] [um $y]
-}
-
-proc pin {name layer x y index} {
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] \
-        [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
 }
 
 drc off
@@ -325,11 +288,14 @@ rect via3 [expr {$gate_rail + 0.1}] [expr {$gate_lo + 0.02}] [expr {$gate_rail +
 # ----------------------------------------------------------------------------
 # Level shift Rs
 # ----------------------------------------------------------------------------
-# Its ends line up with the XM3 gate strap and the ibias bar.
+# Its bottom end lines up with the XM3 gate strap, and a Metal2 strap takes
+# its top end up to the ibias bar, whatever its length.
 set shift_y [expr {$row_a - 1.8925 + $term_mid(shift)}]
 place lna_core_res_shift $shift_x $shift_y
 rect via2 [expr {$shift_x - 0.1}] [expr {$shift_y - $term_mid(shift) - 0.12}] \
     [expr {$shift_x + 0.1}] [expr {$shift_y - $term_mid(shift) + 0.12}]
+rect m2 [expr {$shift_x - 0.2}] [expr {$shift_y + $term_mid(shift) - 0.185}] \
+    [expr {$shift_x + 0.2}] [expr {$row_b + 1.975}]
 
 # ----------------------------------------------------------------------------
 # Capacitors

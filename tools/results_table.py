@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# results_table.py   Results table of a sign-off run for the README
+# results_table.py   Results, span and run-time tables of sign-off runs
 # ----------------------------------------------------------------------------
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -29,8 +30,52 @@ def table(values, *configurations):
     return "\n".join(lines)
 
 
+def figures(log):
+    """Figures a bench printed as 'name = number' in its log."""
+    found = {}
+    for line in Path(log).read_text().splitlines():
+        match = re.fullmatch(r"(\w+) = (-?[0-9.eE+-]+)", line.strip())
+        if match:
+            found[match[1]] = float(match[2])
+    return found
+
+
+def spans(*runs):
+    """Highest and lowest code centre of every tune run, corners and samples alike."""
+    lines = ["| Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |",
+             "|---|---|---|---|"]
+    for run in runs:
+        for folder in sorted((Path(run) / "spec/tune").iterdir()):
+            found = figures(folder / "command.log")
+            if not {"span_low_ghz", "span_high_ghz", "step_mhz"} <= found.keys():
+                sys.exit(f"results_table: {folder} printed no span")
+            lines.append(f"| {folder.name.replace('_sample_', ' sample ')} | {found['span_low_ghz']:.4f} | "
+                         f"{found['span_high_ghz']:.4f} | {found['step_mhz']:.1f} |")
+    return "\n".join(lines)
+
+
+def times(run):
+    """CPU seconds of the command benches, and wall seconds of the decks' single-core runs."""
+    lines = ["| Bench | Corner | Seconds | Kind |", "|---|---|---|---|"]
+    for bench in sorted((Path(run) / "spec").iterdir()):
+        if not bench.is_dir():
+            continue
+        for folder in sorted(bench.iterdir()):
+            if (folder / "command.log").is_file():
+                cpu = figures(folder / "command.log").get("cpu_s")
+                lines.append(f"| {bench.name} | {folder.name} | {cpu if cpu is not None else 'none'} | CPU |")
+            elif (folder / "run.log").is_file():
+                wall = (folder / "run.log").stat().st_mtime - (folder / "run.sp").stat().st_mtime
+                lines.append(f"| {bench.name} | {folder.name} | {wall:.0f} | wall |")
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: results_table.py RUN_FOLDER  (holding spec/values.csv)")
+    if len(sys.argv) < 2:
+        sys.exit("usage: results_table.py RUN_FOLDER [MORE_RUN_FOLDERS]  (each holding spec/)")
     print(table(Path(sys.argv[1]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
                 ROOT / "signoff/preselector.toml"))
+    print()
+    print(spans(*sys.argv[1:]))
+    print()
+    print(times(sys.argv[1]))
