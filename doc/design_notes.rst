@@ -44,9 +44,10 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    the replica ran from 31 to 44 against 37.5, because M1's drain followed the
    supply through the cascode, whose gate was on vdd, while the diode replica
    sat at its own Vgs. The replica now has a cascode of its own (XM5), and
-   both cascode gates sit on ibias, 0.22 V above the replica gate through XRs.
-   The ratio holds at 36.2 to 38.1 and the drain current at 3.23 to 4.29 mA
-   over the corners and crossings. M1's drain now sits at 0.22 to 0.25 V.
+   both cascode gates sit on ibias, about 0.19 V above the replica gate
+   through XRs. With the drawn core the drain current holds at 3.29 to
+   4.38 mA over the corners and crossings and 3.56 to 3.98 mA over 8 mismatch
+   samples at tt. M1's drain sits near 0.2 V.
 
 1.7 Cascode gate bypass
    With the cascode gate off the supply, a 2 pF bypass (33 ohm at 2.4 GHz)
@@ -55,7 +56,7 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
 1.8 Level shift starving the reference
    A 0.3 V drop across XRs left bias_ref's output mirror without headroom at
    ss_cold, where the reference fell to 84 uA and the LNA to 3.05 mA. XRs is
-   sized for about 0.22 V. The startup bench now loads bias_ref with the LNA
+   sized for about 0.19 V. The startup bench now loads bias_ref with the LNA
    itself, because a plain diode replica held ibias 0.2 V lower than the real
    load does.
 
@@ -198,7 +199,18 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    (``-s wake_sequencer``), and ready has risen 29 to 30 periods after bias_ok
    in every run since.
 
-3.9 Early bias_ok on a slow supply ramp (open)
+3.9 Output mirror in triode at a crossing
+   The first run of the crossings with the cascoded LNA replica as the load
+   gave a start-up time of 989 ns after the 20 us supply ramp at ss, -20 C and
+   1.08 V with fast resistors and slow capacitors. The core was settled, but
+   ibias sat at 0.83 to 0.87 V and the output mirror had only 0.14 to 0.21 V
+   across it, so the reference current rose 15% between 90% and 100% of the
+   supply. The vgp devices were made twice as wide, which brought it to
+   595 ns, and the level shift in the LNA went from 2.1 to 1.8 kohm, which
+   brought it to 281 ns. The wider vgp node slows the en-edge start-up from
+   about 130 to 150 ns at tt and to 256 ns at ss_cold.
+
+3.10 Early bias_ok on a slow supply ramp (open)
    On a 20 us supply ramp with en high, bias_ok can pulse high for 0.07 to
    2 us near 0.57 to 0.71 V before it rises for good at 0.86 to 1.04 V. A pulse
    longer than the 29 counted periods could raise ready before the supply is
@@ -233,31 +245,145 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
 5. Crossings
 ------------
 
-The block benches were run once outside the sign-off at the crossings that the
-specification's ranges allow. The macro benches (tune, wake, powerdown) were
-not.
+The crossings that the specification's ranges allow are the corners of
+benches/crossings.toml, run by `make crossings`. They are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 40 42
 
-   * - Block bench
-     - Crossings run
-     - Result
-   * - lna_ac and stability, biased by a bench current mirror
-     - ff at -20 C; ff at 85 C and 1.08 V; ss at 85 C with fast passives; ff at
-       -20 C with slow passives
-     - S21 14.4 to 16.3 dB, S11 -11.7 dB or better, NF 1.7 dB or less, mu 1.18
-       or more
-   * - resonator_sweep
-     - ff at -20 C; ff at 85 C and 1.08 V; ss_cold with cap wcs; ff_hot with
-       cap bcs
-     - band covered at each, largest step 24.6 MHz, loss up to 9.12 dB,
-       bandwidth up to 11.02%, rejection 12.9 dB or more. vtune took 471 ns to
-       settle at ss_cold with cap wcs
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - ss_cold_hv
+     - ss
+     - 1.32 V
+     - -20 C
+     - wcs, bcs
+   * - ff_hot_lv
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs, wcs
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - -20 C
+     - bcs, wcs
+   * - ss_cold_fastpass
+     - ss
+     - 1.08 V
+     - -20 C
+     - bcs, wcs
+   * - ff_hot_slowpass
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs, bcs
+
+The macro benches tune, stability, startup, powerdown and wake (en edge) were
+run at each crossing with the cores extracted, at commit b93809e. The worst
+figure of each row over the five crossings is given below with its margin. The
+first run of the same benches at commit ec0ef2a missed bias_startup at
+ss_cold_fastpass (989 ns), which note 3.9 mends. That crossing is now a
+corner of the sign-off itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure
+     - Worst
+     - Crossing
+     - Margin
+   * - tune
+     - coverage_mhz
+     - 10.98 MHz
+     - ff_hot_slowpass
+     - 4.0 MHz
+   * - tune
+     - span_high_ghz (lowest)
+     - 2.5271 GHz
+     - ff_hot_lv
+     - 12 MHz over 2.515 GHz
+   * - tune
+     - span_low_ghz (highest)
+     - 2.3051 GHz
+     - ss_cold_hv
+     - 40 MHz under 2.345 GHz
+   * - tune
+     - step_mhz
+     - 22.0 MHz
+     - ff_hot_slowpass
+     - 4.0 MHz under 26 MHz
+   * - tune
+     - gain_db
+     - 4.69 dB
+     - ff_hot_slowpass
+     - 7.7 dB
+   * - tune
+     - rej_low_db, rej_high_db
+     - 13.49 dB, 12.20 dB
+     - ff_hot_slowpass, ff_hot_lv
+     - 3.5 dB, 2.2 dB
+   * - tune
+     - nf_db
+     - 2.78 dB
+     - ff_hot_slowpass
+     - 4.2 dB
+   * - tune
+     - s11_db
+     - -8.87 dB
+     - ff_cold
+     - 1.9 dB
+   * - stability
+     - mu_min
+     - 1.124
+     - ss_cold_hv
+     - 0.124
+   * - stability
+     - id_ma
+     - 3.47 to 4.17 mA
+     - ss_cold_hv, ff_hot_lv
+     - within 11% of 3.75 mA
    * - startup
-     - ff at -20 C; ff_hot at 1.08 V; ss_cold at 1.32 V
-     - settle 108.5 to 156.4 ns, bias_ok 85.2 ns after en at ff and -20 C
+     - settle_ns
+     - 281 ns
+     - ss_cold_fastpass
+     - 119 ns
+   * - powerdown
+     - idd_ua
+     - 1.81 uA
+     - ff_hot_slowpass
+     - 3.2 uA
+   * - wake
+     - settle_ns
+     - 374 ns
+     - ff_cold
+     - 626 ns
+   * - wake
+     - ready_ns
+     - 1109 ns
+     - ss_cold_fastpass
+     - 91 ns
+   * - wake
+     - ready_margin_ns
+     - 644 ns
+     - ff_cold
+     - 644 ns
+   * - wake
+     - tone_gain_db
+     - 4.91 dB
+     - ff_hot_slowpass
+     - 7.9 dB
+
+Before the cores were drawn, the block benches were run at four of these
+pairings with a bench current mirror in place of bias_ref (lna_ac and
+stability, S21 14.4 to 16.3 dB, mu 1.18 or more), with the resonator alone
+(resonator_sweep, band covered at each, largest step 24.6 MHz, loss up to
+9.12 dB) and with bias_ref alone (startup, 108.5 to 156.4 ns). Those runs
+were on the first-cut schematics and are kept only as history.
 
 6. Layout
 ---------

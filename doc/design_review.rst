@@ -164,9 +164,9 @@ break. The table gives the fix as built and the run that covers it.
        the edge of the 30% gate under which stability prints mu.
      - medium
      - The replica has a cascode of its own and both cascode gates sit on
-       ibias, so the replica's drain follows M1's. The current holds at 3.23
-       to 4.29 mA over the corners and crossings, and at 3.50 to 3.93 mA over
-       the mismatch samples with the drawn core.
+       ibias, so the replica's drain follows M1's. With the drawn core the
+       current holds at 3.29 to 4.38 mA over the corners and crossings, and at
+       3.56 to 3.98 mA over 8 mismatch samples at tt.
      - stability.id_ma at every corner and crossing
    * - C3
      - The wake bench ran its two transients in series, 25 CPU minutes a
@@ -189,5 +189,10 @@ break. The table gives the fix as built and the run that covers it.
    * - C5
      - The macro benches were never run at the crossings.
      - medium
-     - CROSSING_RESULT
+     - tune, stability, startup, powerdown and the en-edge wake case were run
+       with the cores extracted at five crossings. The first run missed
+       bias_startup at ss, -20 C, 1.08 V with fast resistors and slow
+       capacitors (989 ns), because bias_ref's output mirror went into triode
+       under the LNA's replica. The mirror was widened and the level shift cut
+       to 1.8 kohm (281 ns), and that crossing became a corner of the sign-off.
      - make crossings, design notes section 5

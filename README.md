@@ -88,12 +88,12 @@ Each block is one hand-written SPICE subcircuit, and each parent holds only inst
 
 | Cell | File | Contents |
 |---|---|---|
-| lna_core | cells/lna_core.spice | Cascode pair of 262.5 um, cascoded replica at 1/37.5 whose 2.1 kohm level shift sets both cascode gates, 4 pF cascode-gate bypass, 20 kohm gate filter with its pre-charge switch, 51 fF extra gate-source cmim, DC block, output match capacitor and shunts. Drawn |
+| lna_core | cells/lna_core.spice | Cascode pair of 262.5 um, cascoded replica at 1/37.5 whose 1.8 kohm level shift sets both cascode gates, 4 pF cascode-gate bypass, 20 kohm gate filter with its pre-charge switch, 51 fF extra gate-source cmim, DC block, output match capacitor and shunts. Drawn |
 | lna | cells/lna.spice | lna_core with Lg 9.5 nH, Ls 0.96 nH, Ld 6.4 nH and the output coil 9.3 nH |
 | resonator_core | cells/resonator_core.spice | Ten MOSCAP sub-banks of 56.5 um a node, their level bypasses, 28 fF node cmim, 211 fF taps, 114 fF cross-coupling, 16 pF stub bypass and the rppd feed. Drawn |
 | resonator | cells/resonator.spice | resonator_core with two 10 nH arms and a 1.04 nH stub coil |
 | tune_dac | cells/tune_dac.spice | 48-unit rppd string of 4.0 kohm, 32-tap transmission-gate tree (code 0 on node 12, code k on node 13+k), five level taps, header PMOS and pull-downs |
-| bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, start-up, power-down footer, 330 ns pre-charge pulse and bias_ok detector |
+| bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, output mirror wide enough to stay saturated under the LNA's replica, start-up, power-down footer, 330 ns pre-charge pulse and bias_ok detector |
 | rf_front | cells/rf_front.spice | lna, resonator, bias_ref and tune_dac |
 | wake_sequencer | rtl/wake_sequencer.sv | Clock gated by en, clear while en and bias_ok are not both high, two release stages and 27 counted periods |
 | preselector | cells/preselector.spice | rf_front and wake_sequencer |
