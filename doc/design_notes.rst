@@ -107,9 +107,10 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    and the extracted devices drop the kit's estimated layout capacitance
    (pre_layout=0). The top code at ff_hot fell to 2.464 GHz. The MOSCAP width
    went from 52 to 56.5 um a node, code 0 moved one string unit down, and the
-   node cmim was cut from 54 to 42 fF on the schematic and then to 33 fF on
-   the extracted core. The span now reaches 2.515 GHz and 2.345 GHz with about
-   9 MHz to spare at ff_hot and ss_hot.
+   node cmim was cut from 54 to 42 fF on the schematic and then to 28 fF on
+   the extracted cores, in two steps because the drawn LNA moved the span
+   down once more. The span now reaches 2.515 GHz and 2.345 GHz with 11 to
+   12 MHz to spare at ff_hot and ss_hot.
 
 2.6 Double step at ss_cold
    A first attempt spread the top four codes over two string units each. At

@@ -65,7 +65,7 @@ at every corner, medium where one corner or one mode fails.
      - medium
      - The sequencer is cleared while en and bias_ok are not both high, bias_ok
        follows the reference current, and pre-charge keys on the internal enable.
-     - wake.ready_margin_ns (supply-ramp case)
+     - wake_ramp.ready_margin_ns
    * - R7
      - A dead reference counts as settled at once, and a dead amplifier is
        unconditionally stable.
@@ -120,10 +120,11 @@ S2, with bias_ok pulsing high near 0.6 V.
      - With en tied high and a supply ramp of a millisecond, bias_ok and ready
        rise while vdd is still far below its range.
      - medium
-     - en must stay low until vdd is within 1.08 to 1.32 V, as the port table
-       states. The supply-ramp case of the wake bench keeps checking that the
-       clear and the pre-charge work on a fast power-up.
-     - wake.ready_margin_ns (supply-ramp case)
+     - en must stay low until vdd is within 1.08 to 1.32 V, unless the supply
+       rises in 100 ns or less, as the port table states. The wake_ramp
+       bench keeps checking that the clear and the pre-charge work on a fast
+       power-up.
+     - wake_ramp.ready_margin_ns
    * - S3
      - Ready moves by one clock period with the phase of en against clk, and the
        ready budget left out the bias_ok delay.
@@ -156,7 +157,7 @@ break. The table gives the fix as built and the run that covers it.
        first extraction took the top code at ff_hot to 2.464 GHz.
      - high
      - MOSCAP width 56.5 um a node (was 52 um), code 0 one string unit lower,
-       and the node cmim re-centred on the extracted core at 33 fF (was 54 fF).
+       and the node cmim re-centred on the extracted cores at 28 fF (was 54 fF).
      - tune.span_low_ghz and tune.span_high_ghz at every corner, crossing and
        sample, README section 2
    * - C2
@@ -176,7 +177,7 @@ break. The table gives the fix as built and the run that covers it.
        (bench wake_ramp, rows of the project's own with the same limits) run
        side by side. The port table allows en tied to the supply only for a
        supply ramp of 100 ns or less, the case simulated.
-     - wake and wake_ramp CPU times, README section 6
+     - wake and wake_ramp CPU times, README section 7
    * - C4
      - The quasi-static MOSCAP model leaves out the channel resistance, so the
        loss is optimistic.

@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, macro, rawfile, rf  # noqa: E402
 
-CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_fastpass")
 
 
 def main(run, out):

@@ -41,11 +41,18 @@ def figures(log):
 
 
 def spans(*runs):
-    """Highest and lowest code centre of every tune run, corners and samples alike."""
+    """Highest and lowest code centre of every tune run, corners and samples alike.
+
+    A corner that an earlier run already gave is not repeated.
+    """
     lines = ["| Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |",
              "|---|---|---|---|"]
+    seen = set()
     for run in runs:
         for folder in sorted((Path(run) / "spec/tune").iterdir()):
+            if folder.name in seen:
+                continue
+            seen.add(folder.name)
             found = figures(folder / "command.log")
             if not {"span_low_ghz", "span_high_ghz", "step_mhz"} <= found.keys():
                 sys.exit(f"results_table: {folder} printed no span")

@@ -23,34 +23,34 @@ epione-select is a hard macro for the receive path of a wearable patient-monitor
             +----------------+
 ```
 
-The resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of {BW} over the corners. Each resonator node carries five MOSCAP sub-banks whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about {SPAN_TT} at typical, with the cores extracted) in steps of at most {STEP} within the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband.
+The resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of 8.4 to 10.8% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 385 MHz (2.24 to 2.62 GHz at typical, with the cores extracted) in steps of at most 22 MHz within the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband.
 
 ## 2. Results
 
-The table below gives every locked row of the specification with its worst figure over the four locked corners and, for the mismatch rows, over 8 fixed-seed samples at tt. Every figure comes from the schematic netlists (no cell is drawn yet), in the sign-off run of commit 94d2c25 made by `.ci/run` in a fresh clone on 2026-12-20. tools/results_table.py wrote the table from that run's spec/values.csv. The specification binds its rows after extraction, so none of them is signed off yet, and `signoff/pending` lists that.
+The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit 64c187a made by `.ci/run` in a fresh clone on 2026-12-21, with lna_core and resonator_core simulated from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. tools/results_table.py wrote the tables of this section from that run's spec folder. The run ended in SIGNOFF OPEN, because the rows of the model and the logic have no bench yet.
 
 | Row | Figure | Limit | Worst | Corner | Status |
 |---|---|---|---|---|---|
-| coverage | tune.coverage_mhz | at most 15 MHz | 10.4 | ss_cold | met on the schematic |
-| net_gain | tune.gain_db | at least -3 dB | 6.094 | ss_hot | met on the schematic |
-| rejection_low | tune.rej_low_db | at least 10 dB | 15.328 | ss_hot | met on the schematic |
-| rejection_high | tune.rej_high_db | at least 10 dB | 13.08 | ss_hot | met on the schematic |
-| noise_figure | tune.nf_db | at most 7 dB | 2.424 | ss_hot | met on the schematic |
-| input_match | tune.s11_db | at most -7 dB | -10.255 | ss_hot | met on the schematic |
-| wake_time | wake.settle_ns | at most 1000 ns | 323.88 | ff_hot | met on the schematic |
-| ready_time | wake.ready_ns | at most 1200 ns | 1074.54 | ss_cold | met on the schematic |
-| ready_order | wake.ready_margin_ns | at least 0 ns | 674.56 | ff_hot | met on the schematic |
-| active_power | wake.power_mw | at most 10 mW | 5.0093 | tt | met on the schematic |
-| powerdown_current | powerdown.idd_ua | at most 5 uA | 2.41165 | ff_hot | met on the schematic |
-| function_typical | wake.tone_gain_db | at least -3 dB | 7.86 | tt | met on the schematic |
-| function | wake.tone_gain_db | at least -3 dB | 6.533 | ss_cold | met on the schematic |
-| lna_stability | stability.mu_min | at least 1.0 | 1.1807 | ss_cold | met on the schematic |
-| bias_startup | startup.settle_ns | at most 400 ns | 169.338 | ss_cold | met on the schematic |
-| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 10.371 | tt sample 3 | met on the schematic |
-| net_gain_mismatch | tune.gain_db | at least -3 dB | 7.344 | tt sample 8 | met on the schematic |
-| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 16.716 | tt sample 5 | met on the schematic |
-| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 15.769 | tt sample 3 | met on the schematic |
-| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 139.709 | tt sample 8 | met on the schematic |
+| coverage | tune.coverage_mhz | at most 15 MHz | 10.671 | ss_cold | met |
+| net_gain | tune.gain_db | at least -3 dB | 5.077 | ss_hot | met |
+| rejection_low | tune.rej_low_db | at least 10 dB | 13.369 | ss_cold | met |
+| rejection_high | tune.rej_high_db | at least 10 dB | 12.239 | ss_cold_fastpass | met |
+| noise_figure | tune.nf_db | at most 7 dB | 2.652 | ss_hot | met |
+| input_match | tune.s11_db | at most -7 dB | -9.044 | ff_hot | met |
+| wake_time | wake.settle_ns | at most 1000 ns | 368.82 | ss_cold | met |
+| ready_time | wake.ready_ns | at most 1200 ns | 1126 | ss_cold | met |
+| ready_order | wake.ready_margin_ns | at least 0 ns | 692.23 | ff_hot | met |
+| active_power | wake.power_mw | at most 10 mW | 5.0897 | tt | met |
+| powerdown_current | powerdown.idd_ua | at most 5 uA | 1.80936 | ff_hot | met |
+| function_typical | wake.tone_gain_db | at least -3 dB | 6.299 | tt | met |
+| function | wake.tone_gain_db | at least -3 dB | 5.202 | ss_hot | met |
+| lna_stability | stability.mu_min | at least 1.0 | 1.1247 | ss_cold | met |
+| bias_startup | startup.settle_ns | at most 400 ns | 281.028 | ss_cold_fastpass | met |
+| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 10.436 | tt sample 1 | met |
+| net_gain_mismatch | tune.gain_db | at least -3 dB | 6.023 | tt sample 5 | met |
+| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 15.031 | tt sample 3 | met |
+| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 14.749 | tt sample 8 | met |
+| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 165.919 | tt sample 8 | met |
 | model_agreement | model.fc_error_pct | at most 1 % | none | | open, no bench yet |
 | model_coverage | model.coverage_mhz | at most 15 MHz | none | | open, no bench yet |
 | logic_bench | logic.failures | at most 0 | none | | open, no bench yet |
@@ -58,10 +58,38 @@ The table below gives every locked row of the specification with its worst figur
 | logic_setup_slack | flow.setup_slack_ns | at least 0 ns | none | | open, no bench yet |
 | logic_hold_slack | flow.hold_slack_ns | at least 0 ns | none | | open, no bench yet |
 | logic_route | flow.violations | at most 0 | none | | open, no bench yet |
-| iip3 | iip3.iip3_dbm | at least -10 dBm | -9.873 | tt | met on the schematic, stretch |
-| net_gain_stretch | tune.gain_db | at least 3 dB | 7.652 | tt | met on the schematic, stretch |
+| iip3 | iip3.iip3_dbm | at least -10 dBm | -7.334 | tt | met, stretch |
+| net_gain_stretch | tune.gain_db | at least 3 dB | 6.219 | tt | met, stretch |
+| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 372.78 | ss_cold | met |
+| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1110.44 | ss_cold | met |
+| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 694.86 | ff_hot | met |
+| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 5.202 | ss_hot | met |
 
-The passbands of the three tuned codes at tt and the centre of every code at each corner are plotted below, from the same run and the schematic, by tools/plot_tuning.py.
+The highest and lowest code centres of every corner, sample and crossing are given below. The corners and samples come from the same run, and the crossings from `make crossings` at commit b93809e, whose cells are those of 64c187a. The lowest highest-centre is 2.5271 GHz (ff_hot_lv) and the highest lowest-centre 2.3342 GHz (ss_hot), so the band from 2.36 to 2.50 GHz is covered with at least 12 MHz to spare at either end.
+
+| Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |
+|---|---|---|---|
+| ff_hot | 2.1643 | 2.5272 | 18.8 |
+| ss_cold | 2.3282 | 2.7261 | 21.3 |
+| ss_cold_fastpass | 2.2101 | 2.5399 | 18.9 |
+| ss_hot | 2.3342 | 2.7244 | 19.8 |
+| tt | 2.2380 | 2.6231 | 20.6 |
+| tt sample 1 | 2.2375 | 2.6229 | 20.9 |
+| tt sample 2 | 2.2380 | 2.6228 | 20.5 |
+| tt sample 3 | 2.2386 | 2.6242 | 20.7 |
+| tt sample 4 | 2.2381 | 2.6233 | 20.6 |
+| tt sample 5 | 2.2379 | 2.6223 | 20.5 |
+| tt sample 6 | 2.2386 | 2.6234 | 20.6 |
+| tt sample 7 | 2.2380 | 2.6229 | 20.6 |
+| tt sample 8 | 2.2383 | 2.6228 | 20.6 |
+| ff_cold | 2.1563 | 2.5328 | 21.4 |
+| ff_hot_lv | 2.1762 | 2.5271 | 17.6 |
+| ff_hot_slowpass | 2.2755 | 2.7101 | 22.0 |
+| ss_cold_hv | 2.3051 | 2.7283 | 22.0 |
+
+The MOSCAP model of the kit leaves out the channel resistance in its default mode, which every run above uses. One tune run at ss_hot with the kit's RF mode (rfmode=1) on the ten MOSCAPs, on the schematics of both cores, bounds that loss. It lost 2.2 dB of gain (5.32 to 3.13 dB) and moved the span down by 36 to 64 MHz, and the upper rejection fell from 12.32 to 8.27 dB, under the 10 dB limit. The RF mode adds a fixed 40 ohm gate resistance to every instance, so this is a pessimistic bound, but the upper rejection under it is an open risk and stays in `signoff/pending`.
+
+The passbands of the three tuned codes at tt and the centre of every code at each corner are plotted below, from the same sign-off run with the cores extracted, by tools/plot_tuning.py.
 
 ![Tuned passbands and centre frequency by code](doc/tuning.png)
 
@@ -154,18 +182,59 @@ Block benches that carry no rows are kept for design: `signoff sim signoff/prese
 
 ## 7. Run times
 
-The command benches print their own CPU time, and the decks' times are the wall times of their single-core runs. All are from the same sign-off run of commit 94d2c25, in which signoff ran up to eight runs side by side on eight cores. The whole sign-off took 26 minutes of wall time (1526 s for the rows and 30 s for the planted fault), and `.ci/run` took 27 minutes in all.
+The command benches print their own CPU time, and the decks' times are the wall times of their single-core runs. All are from the sign-off run of commit 64c187a, in which signoff ran up to eight runs side by side on eight cores. `.ci/run` took 50 minutes of wall time in all, of which the preselector configuration took 47 minutes (2798 s for the rows and 91 s for the planted start-up fault) and the two drawn cores about a minute each.
 
-| Bench | tt | ss_cold | ss_hot | ff_hot | Mismatch samples at tt |
-|---|---|---|---|---|---|
-| tune (CPU) | 59 s | 52 s | 44 s | 39 s | 22 to 58 s each |
-| wake (CPU) | 1500 s | 1439 s | 1516 s | 1514 s | |
-| iip3 (CPU) | 275 s | | | | |
-| powerdown (wall) | 53 s | 50 s | 56 s | 54 s | |
-| stability (wall) | 10 s | 10 s | 8 s | 10 s | |
-| startup (wall) | 24 s | 23 s | 23 s | 23 s | 21 to 27 s each |
+| Bench | Corner | Seconds | Kind |
+|---|---|---|---|
+| iip3 | tt | 438.8 | CPU |
+| powerdown | ff_hot | 72 | wall |
+| powerdown | ss_cold | 73 | wall |
+| powerdown | ss_cold_fastpass | 69 | wall |
+| powerdown | ss_hot | 75 | wall |
+| powerdown | tt | 72 | wall |
+| stability | ff_hot | 20 | wall |
+| stability | ss_cold | 30 | wall |
+| stability | ss_cold_fastpass | 20 | wall |
+| stability | ss_hot | 20 | wall |
+| stability | tt | 36 | wall |
+| startup | ff_hot | 59 | wall |
+| startup | ss_cold | 57 | wall |
+| startup | ss_cold_fastpass | 58 | wall |
+| startup | ss_hot | 56 | wall |
+| startup | tt | 58 | wall |
+| startup | tt_sample_1 | 92 | wall |
+| startup | tt_sample_2 | 94 | wall |
+| startup | tt_sample_3 | 88 | wall |
+| startup | tt_sample_4 | 94 | wall |
+| startup | tt_sample_5 | 94 | wall |
+| startup | tt_sample_6 | 94 | wall |
+| startup | tt_sample_7 | 91 | wall |
+| startup | tt_sample_8 | 86 | wall |
+| tune | ff_hot | 76.8 | CPU |
+| tune | ss_cold | 103.0 | CPU |
+| tune | ss_cold_fastpass | 103.9 | CPU |
+| tune | ss_hot | 87.3 | CPU |
+| tune | tt | 104.7 | CPU |
+| tune | tt_sample_1 | 75.9 | CPU |
+| tune | tt_sample_2 | 110.5 | CPU |
+| tune | tt_sample_3 | 152.0 | CPU |
+| tune | tt_sample_4 | 112.2 | CPU |
+| tune | tt_sample_5 | 115.4 | CPU |
+| tune | tt_sample_6 | 103.2 | CPU |
+| tune | tt_sample_7 | 110.8 | CPU |
+| tune | tt_sample_8 | 108.8 | CPU |
+| wake | ff_hot | 1398.5 | CPU |
+| wake | ss_cold | 1352.0 | CPU |
+| wake | ss_cold_fastpass | 1403.2 | CPU |
+| wake | ss_hot | 1280.1 | CPU |
+| wake | tt | 1448.6 | CPU |
+| wake_ramp | ff_hot | 1376.1 | CPU |
+| wake_ramp | ss_cold | 1357.1 | CPU |
+| wake_ramp | ss_cold_fastpass | 1413.4 | CPU |
+| wake_ramp | ss_hot | 1272.1 | CPU |
+| wake_ramp | tt | 1392.9 | CPU |
 
-The wake bench takes 2.5 times its budget of 10 CPU minutes a corner. The other benches are within their budgets (tune 90 s, powerdown 2 minutes, the rest 1 minute) except iip3, at 4.6 CPU minutes.
+CI is over its aim of 30 minutes because of the wake transients. Each takes 1270 to 1450 CPU seconds with the cores extracted, against about 700 s on the schematics, because the extracted netlist lists every finger of M1, M2 and the MOSCAPs as a device of its own (205 devices in place of 14), and ten of them (two cases at five corners) share eight cores. An extraction with merged fingers was tried and dropped (design note 4.3). The wake benches take 2.2 to 2.4 times their budget of 10 CPU minutes a corner, tune takes 76 to 152 s against 90 s, iip3 takes 439 s against 1 minute, and the decks are within their budgets.
 
 ## 8. Benches
 
@@ -187,8 +256,8 @@ The wake transient needs far more CPU than its budget, because every step of the
 
 ## 9. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds the rows of the Verilog-A model and of the sequencer's logic bench and flow, whose benches are not built yet, the drawn LNA and resonator cores with their extracted runs, the model itself, the model, layout and logic faults, and the crossings of the macro benches. One fault is planted, tests/faults/bias_startup.patch, a slip in the start-up circuit of bias_ref that the sign-off catches through the bias_startup row.
+`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds the rows of the Verilog-A model and of the sequencer's logic bench and flow, whose benches are not built yet, the model itself, the model and logic faults, and one risk found outside the sign-off, the upper rejection with the kit's RF mode on the MOSCAPs (section 2). Two faults are planted and caught. tests/faults/bias_startup.patch is a slip in the start-up circuit of bias_ref, caught through the bias_startup row, and tests/faults/resonator_gate_strap.patch leaves the node_b sub-banks off their spine in the resonator layout, caught by LVS in the resonator_core configuration.
 
 ## 10. Documents
 
-doc/design_review.rst holds the faults found in the plan before design, the fix each got and the figure that covers it. doc/design_notes.rst holds the design failures met while building, each with its cause and fix.
+doc/design_review.rst holds the faults found in the plan before design and in the first-cut circuit, the fix each got and the figure or run that covers it. doc/design_notes.rst holds the design failures met while building and drawing, each with its cause and fix, and the crossing runs.
