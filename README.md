@@ -142,11 +142,11 @@ The sequencer is synthesised by Yosys (synth/wake_sequencer.tcl) to the kit's st
 
 The LNA core and the resonator core are each drawn by one Magic Tcl script (layout/lna_core.tcl, layout/resonator_core.tcl) from the kit's device generators. `make layout` writes their GDS to build/layout, and layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic does not write. The coils stay outside the drawn cells, because Magic extracts no inductance. Each core has a configuration of kind analog with one row of the project's own, and the main configuration simulates the netlist that signoff extracts from its layout in place of its schematic. The schematics of the two cores carry no estimated wire loads, since their layouts exist.
 
-The two cores are summarised below, from the sign-off runs of their own configurations.
+The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit 64c187a (section 7).
 
 | Cell | Size | Extracted devices | Matching | Own row, worst figure | DRC and LVS |
 |---|---|---|---|---|---|
-| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.46 dB at ff_hot | zero errors, match |
+| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.39 dB at ff_hot | zero errors, match |
 | resonator_core | 114.6 x 236.7 um | 50 MOS fingers, 19 cmim, 2 rppd | node_a and node_b sub-banks and their level nets mirrored about the centre line | insertion loss at code 16 at most 9 dB: 8.72 dB at ff_hot | zero errors, match |
 
 The extracted capacitance of the main nets is given below against the wire loads that the schematics carried before the cores were drawn.
