@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
+
 def table(values, *configurations):
     specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
     rows = list(csv.DictReader(open(values)))
