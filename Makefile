@@ -9,17 +9,18 @@ STDCELLS      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LOGIC         := build/logic
 LAYOUT        := build/layout
 CORES         := lna_core resonator_core
+MODEL         := build/model/preselector.osdi
 MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
-TYPICAL       := tune wake wake_ramp powerdown stability startup iip3
+TYPICAL       := tune wake wake_ramp powerdown stability startup iip3 model logic flow
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS     := ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_fastpass,ff_hot_slowpass
 
-.PHONY: all build venv logic layout typical crossings test check clean
+.PHONY: all build venv logic layout model typical crossings records rfmode plots test check clean
 
 all: build typical
 
-build: venv logic layout
+build: venv logic layout model
 
 # Python environment
 venv: $(VENV)/.done
@@ -50,6 +51,13 @@ $(LAYOUT)/%.gds: layout/%.tcl layout/draw.tcl layout/extblock.py
 	cd $(LAYOUT) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl > $*.magic.log 2>&1
 	$(KLAYOUT_PY) layout/extblock.py $@
 
+# Verilog-A model
+model: $(MODEL)
+
+$(MODEL): model/preselector.va
+	mkdir -p $(dir $@)
+	openvaf -o $@ $<
+
 # Macro at typical
 typical: build
 	signoff sim $(CONFIG) $(TYPICAL) --corner tt --out build/signoff/typical
@@ -60,6 +68,18 @@ crossings: build
 	signoff sim benches/crossings.toml tune stability startup powerdown wake --corner $(CROSSINGS) \
 	    --samples 0 --out build/signoff/crossings
 	@cat build/signoff/crossings/spec/table.md
+
+# Model records at every corner and at -20, 27 and 85 C, outside CI, about 3 minutes on 2 cores
+records: build
+	$(PYTHON) tools/records.py
+
+# Tune rows with the MOSCAPs in the kit's RF mode, on the last sign-off run, outside CI
+rfmode: venv
+	tools/rfmode_bound.sh build/signoff/preselector build/rfmode
+
+# Datasheet plots from the last sign-off run
+plots: venv
+	$(PYTHON) tools/plot_datasheet.py build/signoff/preselector doc
 
 test: venv
 	$(PYTHON) -m pytest -q tests

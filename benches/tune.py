@@ -12,6 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import MeasureError, macro, rf, spice  # noqa: E402
 
 TARGETS = (2.36e9, 2.43e9, 2.50e9)
+NOISE_BAND = (2.30e9, 2.56e9, 53)
 
 
 def noise_deck(corner, chosen):
@@ -20,6 +21,14 @@ def noise_deck(corner, chosen):
         lines += macro.set_code(code, corner.vdd)
         lines += [f"noise v(rf_out) vrf lin 3 {centre - 1e6:.6e} {centre + 1e6:.6e}",
                   "setplot previous", "write noise.raw inoise_spectrum"]
+
+    # Noise across the band
+    # Only the datasheet plots read noise_band.raw. It runs last and changes no printed figure.
+    start, stop, points = NOISE_BAND
+    for code, _ in chosen:
+        lines += macro.set_code(code, corner.vdd)
+        lines += [f"noise v(rf_out) vrf lin {points} {start:.6e} {stop:.6e}",
+                  "setplot previous", "write noise_band.raw inoise_spectrum"]
     lines += [".endc"]
     return macro.front(corner, "tune noise") + "\n".join(lines) + "\n"
 
@@ -50,6 +59,8 @@ def main():
     noise = spice.plots(corner.folder, "noise")
     if len(noise) != len(tuned):
         raise MeasureError(f"expected {len(tuned)} noise plots, found {len(noise)}")
+    if len(spice.plots(corner.folder, "noise_band")) != len(tuned):
+        raise MeasureError(f"expected {len(tuned)} plots in noise_band.raw")
     figures = []
     for (code, centre), plot in zip(tuned, noise):
         density = np.interp(centre, plot["frequency"].real, np.abs(plot["inoise_spectrum"]))

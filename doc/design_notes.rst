@@ -124,7 +124,7 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    top of the span. Only the fixed capacitance and the MOSCAP minimum set it,
    so the node cmim is the lever there.
 
-2.8 MOSCAP loss in the kit's RF mode (open)
+2.8 MOSCAP loss in the kit's RF mode
    The kit's rfmode=1 turns on the non-quasi-static channel, adds a fixed
    40 ohm gate resistance to each instance and uses a card with about 15% more
    gate capacitance. With it on the ten MOSCAPs, one tune run at ss_hot on the
@@ -150,11 +150,52 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
         - 2.318 / 2.801
         - 24.5
 
-   The 40 ohm gate resistance does not scale with the fingers, so this is a
-   pessimistic bound, and the sign-off runs use the default mode. The net gain
-   keeps its margin under the bound. The upper rejection does not, and it stays
-   an open risk of the MOSCAP model. An earlier run of the same kind, before the
-   node cmim was re-centred, gave 9.44 dB of upper rejection.
+   On the schematic each sub-bank is one instance of five fingers, so it gets
+   the whole 40 ohm. In the extracted core every finger is an instance of its
+   own with its own 40 ohm, about 8 ohm a sub-bank, which is still above the
+   15 to 20 ohm a finger that a silicided gate 2.8 um wide and contacted at one
+   end has. tools/rfmode_bound.sh reruns the tune bench on the netlists of a
+   sign-off run with rfmode=1 on every MOS finger of the extracted
+   resonator_core. On the run of commit 64c187a (``make rfmode``) it gave the
+   figures below, and every tune row holds at every corner under the bound.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Coverage (MHz)
+        - Gain (dB)
+        - Rejection low / high (dB)
+        - Lowest / highest centre (GHz)
+      * - tt
+        - 13.36
+        - 5.20
+        - 13.48 / 13.16
+        - 2.163 / 2.652
+      * - ss_cold
+        - 14.04
+        - 4.32
+        - 11.99 / 11.49
+        - 2.253 / 2.761
+      * - ss_hot
+        - 12.86
+        - 3.78
+        - 11.69 / 10.82
+        - 2.260 / 2.758
+      * - ff_hot
+        - 12.16
+        - 5.67
+        - 14.00 / 11.73
+        - 2.090 / 2.551
+      * - ss_cold_fastpass
+        - 12.32
+        - 6.37
+        - 14.04 / 11.57
+        - 2.145 / 2.568
+
+   The sign-off keeps the default mode, because signoff's extraction writes
+   no instance parameter. The coverage at ss_cold (14.04 MHz) and the upper
+   rejection at ss_hot (10.82 dB) have the least margin under the bound.
 
 3. Bias reference and sequencer
 -------------------------------
@@ -422,3 +463,27 @@ were on the first-cut schematics and are kept only as history.
    Magic's check found Via4 too close to a MIM bottom plate (MIM.i), a
    TopMetal1 notch at a via stack and Metal2 under minimum area on the single
    finger gate bars. The vias were moved out onto tabs and the metal padded.
+
+7. Sequencer bench and flow
+---------------------------
+
+7.1 Power grid wider than the core
+   With a utilisation target of 20% the core was 52.9 um wide, and the flow
+   stopped in the power grid step, because the stock TopMetal straps need
+   about 54 um. The die is now fixed at 120 x 120 um with the core from 20 to
+   100 um.
+
+7.2 Two Icarus versions
+   The machine has Icarus 12 in /usr/bin beside Icarus 13 in /usr/local/bin.
+   Icarus 12 rejected array assignment patterns in the testbenches, and
+   Icarus 13 rejected ``'{default: ...}``. The testbenches fill their arrays
+   in loops and compile under both.
+
+7.3 Asynchronous inputs without an input delay
+   With only a max delay on en and bias_ok, check_setup reported two inputs
+   without an input delay. A zero input delay on clk now anchors the bound.
+
+7.4 Hold margin of the release stages
+   After the clock tree the second release stage had 0.076 ns of hold slack
+   at the fast corner, under the flow's 0.1 ns margin. The repair after the
+   tree added one hold buffer, which leaves 0.131 ns with the 5% derate.

@@ -182,11 +182,12 @@ break. The table gives the fix as built and the run that covers it.
      - The quasi-static MOSCAP model leaves out the channel resistance, so the
        loss is optimistic.
      - medium
-     - One tune run at ss_hot with rfmode=1 on the MOSCAPs bounds it: 2.2 dB
-       less gain (3.13 dB left), and upper rejection 8.27 dB against the 10 dB
-       limit. The gain keeps its margin. The upper rejection under this bound
-       is an open risk, listed in signoff/pending and the README.
-     - design note 2.8
+     - The kit's rfmode=1 on the MOSCAPs bounds it. On the schematic, where
+       one 40 ohm gate resistance serves five fingers, the upper rejection fell
+       to 8.27 dB at ss_hot. On the extracted core, where each finger has its
+       own, every tune row holds at every corner (upper rejection 10.82 dB and
+       gain 3.78 dB at ss_hot, coverage 14.04 MHz at ss_cold).
+     - make rfmode, design note 2.8
    * - C5
      - The macro benches were never run at the crossings.
      - medium

@@ -31,6 +31,62 @@ def table(values, *configurations):
     return "\n".join(lines)
 
 
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_fastpass")
+
+# Where each bench's figures come from
+SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed sequencer"}
+EXTRACTED = "extracted cores"
+
+
+def datasheet(values, *configurations):
+    """Electrical characteristics as an RST list-table: limit, typical at tt, worst and its corner."""
+    specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
+    rows = list(csv.DictReader(open(values)))
+    typical = {}
+    for spec in specs:
+        for row in rows:
+            if row["row"] == spec["name"] and row["where"] == "tt" and row["value"] not in ("", "nan"):
+                typical[spec["figure"]] = float(row["value"])
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    header = ("Row", "Limit", "Typical", "Worst", "Corner", "From")
+    lines += [f"   * - {header[0]}"] + [f"     - {cell}" for cell in header[1:]]
+    for spec in specs:
+        unit = spec.get("unit", "")
+        bound = f"<= {spec['max']:g}" if "max" in spec else f">= {spec['min']:g}"
+        found = [(float(row["value"]), row["where"]) for row in rows
+                 if row["row"] == spec["name"] and row["value"] not in ("", "nan")]
+        name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
+        source = SOURCES.get(spec["figure"].split(".")[0], EXTRACTED)
+        if found:
+            worst = max(found) if "max" in spec else min(found)
+            cells = (name, f"{bound} {unit}".strip(), f"{typical.get(spec['figure'], float('nan')):g}",
+                     f"{worst[0]:g}", worst[1], source)
+        else:
+            cells = (name, f"{bound} {unit}".strip(), "none", "none", "", source)
+        lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
+def wake(run):
+    """bias_ok, settling and ready times of each wake case and corner, from the benches' note lines."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    header = ("Case", "Corner", "Code", "bias_ok (ns)", "Settled (ns)", "Ready (ns)", "Margin (ns)")
+    lines += [f"   * - {header[0]}"] + [f"     - {cell}" for cell in header[1:]]
+    for bench, case in (("wake", "enable"), ("wake_ramp", "ramp")):
+        for corner in CORNERS:
+            log = (Path(run) / "spec" / bench / corner / "command.log").read_text()
+            note = re.search(rf"^\* {case}: (.*)$", log, re.MULTILINE)
+            code = re.search(r"^\* code (\d+),", log, re.MULTILINE)
+            if not note or not code:
+                sys.exit(f"results_table: {bench} at {corner} printed no timing")
+            found = dict(re.findall(r"(\w+) (-?[0-9.]+)", note[1]))
+            margin = float(found["earliest_ns"]) - float(found["settle_ns"])
+            cells = ("en edge" if case == "enable" else "supply ramp", corner, code[1], found["ok_ns"],
+                     found["settle_ns"], found["ready_ns"], f"{margin:.3f}")
+            lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
 def figures(log):
     """Figures a bench printed as 'name = number' in its log."""
     found = {}
@@ -80,7 +136,13 @@ def times(run):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit("usage: results_table.py RUN_FOLDER [MORE_RUN_FOLDERS]  (each holding spec/)")
+        sys.exit("usage: results_table.py [--datasheet] RUN_FOLDER [MORE_RUN_FOLDERS]  (each holding spec/)")
+    if sys.argv[1] == "--datasheet":
+        print(datasheet(Path(sys.argv[2]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
+                        ROOT / "signoff/preselector.toml"))
+        print()
+        print(wake(sys.argv[2]))
+        sys.exit(0)
     print(table(Path(sys.argv[1]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
                 ROOT / "signoff/preselector.toml"))
     print()
