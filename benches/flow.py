@@ -4,13 +4,16 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import resource
 import subprocess
 import sys
 import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.spice import cpu_seconds  # noqa: E402
+
 FLOW = ROOT / "flow"
 DESIGN = "ihp-sg13g2/wake_sequencer/base"
 LIBRARIES = {
@@ -50,12 +53,6 @@ def one_value(text, name, source):
     if len(values) != 1:
         raise BenchError(f"{source} printed {len(values)} lines of {name}, expected one")
     return float(values[0])
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime
 
 
 def main():

@@ -4,12 +4,15 @@
 # ----------------------------------------------------------------------------
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.spice import cpu_seconds  # noqa: E402
+
 BENCH = ROOT / "benches" / "logic"
 RTL = ROOT / "rtl" / "wake_sequencer.sv"
 
@@ -84,9 +87,7 @@ def main():
     print(f"reset_samples = {results['reset_tb']['reset_samples']}")
     print(f"unknown_outputs = {results['reset_tb']['unknown_outputs']}")
 
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    runs = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {own.ru_utime + own.ru_stime + runs.ru_utime + runs.ru_stime:.1f}")
+    print(f"cpu_s = {cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, macro, rf, spice  # noqa: E402
-from measure.envelope import envelope, settle_time  # noqa: E402
+from measure.envelope import envelope, first_rise, settle_time  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "build/logic/wake_sequencer.vvp"
@@ -75,17 +75,6 @@ def case_deck(corner, code, case):
             + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
             + f"tran {step:.4e} {stop:.4e} 0 {step:.4e}{start}\n"
             + f"write {case}.raw v(rf_out) v(en) v(bias_ok) v(ready) v(vdd) i(vdd)\n.endc\n"), amplitude
-
-
-def first_rise(time, wave, level, after=0.0):
-    above = np.flatnonzero((wave >= level) & (time >= after))
-    if len(above) == 0:
-        return None
-    index = above[0]
-    if index == 0:
-        return float(time[0])
-    share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
-    return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
 def measure_case(plot, vdd, amplitude, final_db, case):

@@ -54,3 +54,15 @@ def settle_time(time, level_db, final_db, tolerance_db=1.0, start=0.0):
     last = outside[-1]
     share = error[last] / (error[last] - error[last + 1])
     return float(time[last] + share * (time[last + 1] - time[last]) - start)
+
+
+def first_rise(time, wave, level, after=0.0):
+    """First time at or after `after` that wave reaches level, interpolated, or None."""
+    above = np.flatnonzero((wave >= level) & (time >= after))
+    if len(above) == 0:
+        return None
+    index = above[0]
+    if index == 0:
+        return float(time[0])
+    share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
+    return float(time[index - 1] + share * (time[index] - time[index - 1]))

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.envelope import envelope, settle_time
+from measure.envelope import envelope, first_rise, settle_time
 
 CARRIER = 2.4e9
 
@@ -56,3 +56,18 @@ def test_short_or_garbled_record_fails():
         envelope(np.array([0.0, 1e-10]), np.array([0.0, 1.0]), CARRIER)
     with pytest.raises(MeasureError):
         envelope(np.array([0.0, 2e-9, 1e-9]), np.zeros(3), CARRIER)
+
+
+def test_first_rise_of_a_ramp():
+    time = np.linspace(0, 10e-9, 11)
+    wave = np.clip((time - 2e-9) / 4e-9, 0, 1) * 1.2
+    assert first_rise(time, wave, 0.6) == pytest.approx(4e-9)
+    assert first_rise(time, wave, 1.5) is None
+
+
+def test_first_rise_skips_a_pulse_before_the_start():
+    time = np.linspace(0, 10e-9, 11)
+    wave = np.where(time == 1e-9, 1.2, 0.0) + np.clip((time - 6e-9) / 2e-9, 0, 1) * 1.2
+    assert first_rise(time, wave, 0.6) == pytest.approx(0.5e-9)
+    assert first_rise(time, wave, 0.6, after=3e-9) == pytest.approx(7e-9)
+    assert first_rise(time, wave, 1.5) is None

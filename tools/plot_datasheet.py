@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, macro, rawfile, rf  # noqa: E402
-from measure.envelope import envelope  # noqa: E402
+from measure.envelope import envelope, first_rise  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_fastpass")
 TARGETS = (2.36e9, 2.43e9, 2.50e9)
@@ -215,17 +215,6 @@ def transient_vectors(path, names):
             raise MeasureError(f"{path}: vector {name} is missing (it holds {', '.join(variables)})")
         found[name] = np.array(data[:, variables.index(name)])
     return found
-
-
-def first_rise(time, wave, level):
-    above = np.flatnonzero(wave >= level)
-    if len(above) == 0:
-        return None
-    index = above[0]
-    if index == 0:
-        return float(time[0])
-    share = (level - wave[index - 1]) / (wave[index] - wave[index - 1])
-    return float(time[index - 1] + share * (time[index] - time[index - 1]))
 
 
 def tone(folder):
