@@ -156,8 +156,9 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    15 to 20 ohm a finger that a silicided gate 2.8 um wide and contacted at one
    end has. tools/rfmode_bound.sh reruns the tune bench on the netlists of a
    sign-off run with rfmode=1 on every MOS finger of the extracted
-   resonator_core. On the run of commit 64c187a (``make rfmode``) it gave the
-   figures below, and every tune row holds at every corner under the bound.
+   resonator_core (``make rfmode``). Run on the sign-off run of commit
+   64c187a, it gave the figures below, and every tune row holds at every
+   corner under the bound.
 
    .. list-table::
       :header-rows: 1
@@ -487,3 +488,39 @@ were on the first-cut schematics and are kept only as history.
    After the clock tree the second release stage had 0.076 ns of hold slack
    at the fast corner, under the flow's 0.1 ns margin. The repair after the
    tree added one hold buffer, which leaves 0.131 ns with the 5% derate.
+
+8. Verilog-A model
+------------------
+
+8.1 Small-signal LNA fitted with every element free
+   A small-signal circuit of the LNA (Lg, input cmim, Cgs, Ls, gm, cascode
+   and Cgd) with every element free matched the S-parameters within 0.1 dB
+   but gave unphysical values (1.22 pF of input cmim against 4 pF drawn).
+   With the drawn passives held, Cgs fell to 3 fF and Cgd rose to 0.27 pF,
+   and a gm delay made the fit diverge, because 50 ohm S-parameters cannot
+   pin down 15 elements. The LNA is now a behavioural two-port fitted in
+   stages, the input from S11, the output from S22 and the gain from S21.
+
+8.2 Drain-to-gate capacitance
+   A feedback capacitance in the two-port left S22 2.6 dB and S12 30 degrees
+   off, and it was dropped. The model has no reverse path.
+
+8.3 Negative loss floor
+   A linear fit of the node loss against the summed channel capacitance gave
+   a negative floor, and ngspice stopped on the parameter's bound. The fit is
+   now a non-negative least-squares fit.
+
+8.4 OpenVAF names
+   OpenVAF refuses array parameters and the names ``units`` and ``above``.
+   Each sub-bank has its own named parameters, and the arguments were
+   renamed.
+
+8.5 Threads of the fit
+   numpy ran two BLAS threads in the first fit. The model bench sets
+   OPENBLAS_NUM_THREADS and OMP_NUM_THREADS to 1.
+
+8.6 Choice of the model fault
+   The model bench stops with an error when a leaf of the DAC tree is off the
+   one-unit-a-code law, so a slip in the tree would crash the bench instead
+   of moving a figure. The planted model fault is the DAC header drawn at a
+   tenth of its width, which the DAC block run sees as a lower string top.

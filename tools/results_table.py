@@ -67,6 +67,19 @@ def datasheet(values, *configurations):
     return "\n".join(lines)
 
 
+def agreement(values):
+    """The model's centre error and coverage against the transistors' coverage, corner by corner."""
+    rows = list(csv.DictReader(open(values)))
+    found = {(row["row"], row["where"]): row["value"] for row in rows}
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    header = ("Corner", "Centre error (%)", "Model coverage (MHz)", "Transistor coverage (MHz)")
+    lines += [f"   * - {header[0]}"] + [f"     - {cell}" for cell in header[1:]]
+    for corner in CORNERS:
+        cells = [found.get((name, corner), "none") for name in ("model_agreement", "model_coverage", "coverage")]
+        lines += [f"   * - {corner}"] + [f"     - {cell}" for cell in cells]
+    return "\n".join(lines)
+
+
 def wake(run):
     """bias_ok, settling and ready times of each wake case and corner, from the benches' note lines."""
     lines = [".. list-table::", "   :header-rows: 1", ""]
@@ -84,6 +97,21 @@ def wake(run):
             cells = ("en edge" if case == "enable" else "supply ramp", corner, code[1], found["ok_ns"],
                      found["settle_ns"], found["ready_ns"], f"{margin:.3f}")
             lines += [f"   * - {cells[0]}"] + [f"     - {cell}" for cell in cells[1:]]
+    return "\n".join(lines)
+
+
+def calibration(path):
+    """The model's code for each channel, from the calibration record, as an RST simple table."""
+    rows = [line.split(",") for line in Path(path).read_text().splitlines() if not line.startswith("#")]
+    header, body = rows[0], rows[1:]
+    corners = [name.split("/")[0] for name in header[1:]]
+    temps = [name.split("/")[1].replace("C", "") for name in header[1:]]
+    widths = [8] + [max(len(corner), 4) for corner in corners]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [rule, "  ".join(cell.ljust(width) for cell, width in zip(["Channel"] + corners, widths)).rstrip(),
+             "  ".join(cell.ljust(width) for cell, width in zip(["(GHz)"] + temps, widths)).rstrip(), rule]
+    lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in body]
+    lines.append(rule)
     return "\n".join(lines)
 
 
@@ -136,10 +164,15 @@ def times(run):
 
 if __name__ == "__main__":
     if len(sys.argv) < 2:
-        sys.exit("usage: results_table.py [--datasheet] RUN_FOLDER [MORE_RUN_FOLDERS]  (each holding spec/)")
+        sys.exit("usage: results_table.py [--datasheet] RUN_FOLDER | --calibration [MORE_RUN_FOLDERS]  (each holding spec/)")
+    if sys.argv[1] == "--calibration":
+        print(calibration(ROOT / "doc/records/calibration.csv"))
+        sys.exit(0)
     if sys.argv[1] == "--datasheet":
         print(datasheet(Path(sys.argv[2]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
                         ROOT / "signoff/preselector.toml"))
+        print()
+        print(agreement(Path(sys.argv[2]) / "spec/values.csv"))
         print()
         print(wake(sys.argv[2]))
         sys.exit(0)

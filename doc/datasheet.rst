@@ -1,0 +1,833 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   Datasheet of the epione-select preselector macro
+.. ----------------------------------------------------------------------------
+
+epione-select: tunable 2.4 GHz receive preselector
+==================================================
+
+1. Description
+--------------
+
+epione-select is a hard macro on IHP SG13G2 for the receive path of a
+wearable patient-monitor radio. A cascode LNA with inductive degeneration
+amplifies the antenna signal, and a MOSCAP-loaded T-shaped dual-mode
+resonator selects one channel of the 2.36 to 2.50 GHz medical body-area and
+ISM bands. The two modes of the resonator form a two-pole passband of 8.4 to
+10.8% fractional bandwidth, and a cross-coupling capacitor from the resonator
+input to the output places a pair of transmission zeros beside it. A 5-bit
+word tunes the resonator through an rppd string DAC, whose taps also set the
+staggered levels of the MOSCAP sub-banks. A beta-multiplier reference biases
+the LNA and pre-charges its gate at wake-up, and a synchronous sequencer
+raises ``ready`` once the gain has settled.
+
+The macro runs from 1.08 to 1.32 V and from -20 to 85 C, draws about 5 mW
+when enabled and under 2 uA in power-down, and wakes to within 1 dB of its
+final gain in under 400 ns. Every MOS device is sg13_lv, every capacitor
+cap_cmim and every resistor rppd. The coils are lumped models with a Q of 15
+and lie outside the drawn cells.
+
+2. Block diagram
+----------------
+
+The signal path and the control blocks are shown below.
+
+::
+
+                +---------+   lna_out   +----------------+
+     rf_in o----|   lna   |------------>|   resonator    |----o rf_out
+                +---------+             +----------------+
+                   ^  ^                     ^ vtune  ^ vlev1..5
+             ibias |  | pchg            +----+--------+--+
+                +--+--+----+            |    tune_dac    |<---- tune4..tune0
+     en o-------| bias_ref |            +----------------+
+                +----+-----+                    ^ en
+                     | bias_ok
+                +----v-----------+
+     clk o----->| wake_sequencer |----o ready
+                +----------------+
+
+The blocks are listed in the table below. The LNA core and the resonator core
+are drawn, and every figure of section 5 that comes from transistors uses
+their extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Main values
+   * - lna
+     - Single-stage cascode LNA with L-match input and output
+     - 3.75 mA design current, M1 262.5 um, Lg 9.5 nH, Ls 0.96 nH, Ld 6.4 nH, output coil 9.3 nH
+   * - resonator
+     - T-shaped dual-mode resonator with MOSCAP sub-banks
+     - Arms 2 x 10 nH, stub 1.04 nH, five sub-banks of 56.5 um a node, taps 211 fF, cross-coupling 114 fF
+   * - tune_dac
+     - 48-unit rppd string with a 32-tap switch tree
+     - 4.0 kohm, code 0 on unit 12, code k on unit 13 + k, levels on units 7, 10, 13, 16 and 19
+   * - bias_ref
+     - Cascoded beta multiplier with start-up, pre-charge and bias_ok
+     - 330 ns pre-charge pulse, bias_ok above half the reference current
+   * - wake_sequencer
+     - Clock gate, asynchronous clear, two-stage release, period counter
+     - 27 counted periods of the 32 MHz clock
+
+3. Ports
+--------
+
+The top cell ``preselector`` has the ports below, in this order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - rf_in
+     - in
+     - 50 ohm antenna port, AC-coupled inside
+   * - rf_out
+     - out
+     - 50 ohm port into the mixer, AC-coupled inside
+   * - tune4 .. tune0
+     - in
+     - Tuning word at CMOS levels, tune4 the MSB. Code 0 tunes highest
+   * - en
+     - in
+     - Enable, active high. Low is power-down and clears the sequencer
+   * - clk
+     - in
+     - 32 MHz clock, may run during power-down
+   * - ready
+     - out
+     - High once the gain is within 1 dB of final. Falls with en
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     - Substrate and signal ground
+
+4. Operating conditions
+-----------------------
+
+The macro is specified and simulated over the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - Supply vdd
+     - 1.08
+     - 1.20
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     - 32
+     -
+     - MHz
+   * - Source and load impedance
+     -
+     - 50
+     -
+     - ohm
+   * - Supply ramp with en tied to vdd
+     -
+     -
+     - 100
+     - ns
+
+en must stay low until vdd is within its range, unless the supply rises from
+0 V to its final value in 100 ns or less, in which case en may be tied to vdd.
+A slower ramp with en already high is outside the specified use, because
+bias_ok can pulse high below 0.8 V and the sequencer may then raise ready
+before the supply is up. 100 ns is the slowest ramp simulated, not a measured
+boundary.
+
+The sign-off runs every row at the five corners below. ss_cold_fastpass is a
+crossing kept as a corner because it once failed the start-up row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS
+     - vdd (V)
+     - Temperature (C)
+     - rppd
+     - cap_cmim
+   * - tt
+     - typical
+     - 1.20
+     - 27
+     - typical
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08
+     - -20
+     - high
+     - low
+   * - ss_hot
+     - slow
+     - 1.08
+     - 85
+     - high
+     - low
+   * - ff_hot
+     - fast
+     - 1.32
+     - 85
+     - low
+     - high
+   * - ss_cold_fastpass
+     - slow
+     - 1.08
+     - -20
+     - low
+     - high
+
+5. Electrical characteristics
+-----------------------------
+
+The table below gives every row of the specification, followed by the
+project's own rows for the supply-ramp case. Typical is the figure at tt.
+Worst is the worst figure over the five corners, or over 8 fixed-seed
+mismatch samples at tt for the mismatch rows, and the corner is where it
+occurs. The last column names the source of each figure, as defined in
+the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Simulation
+   * - extracted cores
+     - ngspice with lna_core and resonator_core from the netlists that
+       signoff extracts from their layouts, and bias_ref, tune_dac and the
+       sequencer's kit cells from their SPICE netlists
+   * - model
+     - The Verilog-A model of section 8, fitted at that corner
+   * - RTL in Icarus
+     - The sequencer's testbench and reset test
+   * - routed sequencer
+     - The sequencer through the kit's stock OpenROAD flow, timed at the slow
+       and fast Liberty corners with a 5% derate
+
+tools/results_table.py wrote the tables of this section and of sections 6
+and 8 from the sign-off run of commit f5022c1 made by ``.ci/run`` in a fresh
+clone. The IIP3 and stretch gain rows gate nothing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Corner
+     - From
+   * - coverage
+     - <= 15 MHz
+     - 10.309
+     - 10.671
+     - ss_cold
+     - extracted cores
+   * - net_gain
+     - >= -3 dB
+     - 6.219
+     - 5.077
+     - ss_hot
+     - extracted cores
+   * - rejection_low
+     - >= 10 dB
+     - 15.048
+     - 13.369
+     - ss_cold
+     - extracted cores
+   * - rejection_high
+     - >= 10 dB
+     - 14.831
+     - 12.239
+     - ss_cold_fastpass
+     - extracted cores
+   * - noise_figure
+     - <= 7 dB
+     - 2.108
+     - 2.652
+     - ss_hot
+     - extracted cores
+   * - input_match
+     - <= -7 dB
+     - -9.1
+     - -9.044
+     - ff_hot
+     - extracted cores
+   * - wake_time
+     - <= 1000 ns
+     - 153.05
+     - 368.82
+     - ss_cold
+     - extracted cores
+   * - ready_time
+     - <= 1200 ns
+     - 1072.81
+     - 1126
+     - ss_cold
+     - extracted cores
+   * - ready_order
+     - >= 0 ns
+     - 888.51
+     - 692.23
+     - ff_hot
+     - extracted cores
+   * - active_power
+     - <= 10 mW
+     - 5.0897
+     - 5.0897
+     - tt
+     - extracted cores
+   * - powerdown_current
+     - <= 5 uA
+     - 0.0456339
+     - 1.80936
+     - ff_hot
+     - extracted cores
+   * - function_typical
+     - >= -3 dB
+     - 6.299
+     - 6.299
+     - tt
+     - extracted cores
+   * - function
+     - >= -3 dB
+     - 6.299
+     - 5.202
+     - ss_hot
+     - extracted cores
+   * - lna_stability
+     - >= 1
+     - 1.1432
+     - 1.1247
+     - ss_cold
+     - extracted cores
+   * - bias_startup
+     - <= 400 ns
+     - 150.801
+     - 281.028
+     - ss_cold_fastpass
+     - extracted cores
+   * - coverage_mismatch
+     - <= 15 MHz
+     - 10.309
+     - 10.436
+     - tt sample 1
+     - extracted cores
+   * - net_gain_mismatch
+     - >= -3 dB
+     - 6.219
+     - 6.023
+     - tt sample 5
+     - extracted cores
+   * - rejection_low_mismatch
+     - >= 10 dB
+     - 15.048
+     - 15.031
+     - tt sample 3
+     - extracted cores
+   * - rejection_high_mismatch
+     - >= 10 dB
+     - 14.831
+     - 14.749
+     - tt sample 8
+     - extracted cores
+   * - bias_startup_mismatch
+     - <= 400 ns
+     - 150.801
+     - 165.919
+     - tt sample 8
+     - extracted cores
+   * - model_agreement
+     - <= 1 %
+     - 0.0261
+     - 0.2276
+     - ss_hot
+     - model
+   * - model_coverage
+     - <= 15 MHz
+     - 10.298
+     - 10.474
+     - ss_cold
+     - model
+   * - logic_bench
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_reset
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_setup_slack
+     - >= 0 ns
+     - 2.2901
+     - 2.2901
+     - tt
+     - routed sequencer
+   * - logic_hold_slack
+     - >= 0 ns
+     - 0.1313
+     - 0.1313
+     - tt
+     - routed sequencer
+   * - logic_route
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - routed sequencer
+   * - iip3 (stretch)
+     - >= -10 dBm
+     - -7.334
+     - -7.334
+     - tt
+     - extracted cores
+   * - net_gain_stretch (stretch)
+     - >= 3 dB
+     - 6.219
+     - 6.219
+     - tt
+     - extracted cores
+   * - wake_time_ramp
+     - <= 1000 ns
+     - 136.77
+     - 372.78
+     - ss_cold
+     - extracted cores
+   * - ready_time_ramp
+     - <= 1200 ns
+     - 1048.37
+     - 1110.44
+     - ss_cold
+     - extracted cores
+   * - ready_order_ramp
+     - >= 0 ns
+     - 880.35
+     - 694.86
+     - ff_hot
+     - extracted cores
+   * - function_ramp
+     - >= -3 dB
+     - 6.299
+     - 5.202
+     - ss_hot
+     - extracted cores
+
+6. Wake-up timing
+-----------------
+
+With the supply in range, a rising en starts the bias reference, the DAC
+string and a 330 ns pre-charge of the LNA gate. bias_ok rises once the
+reference current passes half its value. The sequencer's clear is released
+when en and bias_ok are both high, the release passes two flip-flops, and
+ready rises after 27 further periods of the 32 MHz clock. A falling en clears
+the sequencer at once, so ready falls and the next en edge restarts the
+count. The clock is gated by en ahead of every flip-flop, so nothing toggles
+in power-down.
+
+The times of both wake cases at each corner are listed below, from the
+same sign-off run, with the cores extracted. Times count from the en edge,
+or from the supply reaching 90% in the supply-ramp case. The code is the one
+nearest 2.40 GHz. Settled is the last time that the output envelope lies
+more than 1 dB from the AC gain of that code. Ready is the latest ready time
+over the phase of the release against the clock, and the margin is the
+earliest ready time less the settled time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Corner
+     - Code
+     - bias_ok (ns)
+     - Settled (ns)
+     - Ready (ns)
+     - Margin (ns)
+   * - en edge
+     - tt
+     - 16
+     - 134.034
+     - 153.046
+     - 1072.806
+     - 888.510
+   * - en edge
+     - ss_cold
+     - 25
+     - 187.228
+     - 368.819
+     - 1126.000
+     - 725.931
+   * - en edge
+     - ss_hot
+     - 24
+     - 168.777
+     - 250.101
+     - 1107.551
+     - 826.200
+   * - en edge
+     - ff_hot
+     - 8
+     - 114.250
+     - 329.541
+     - 1053.019
+     - 692.228
+   * - en edge
+     - ss_cold_fastpass
+     - 18
+     - 170.131
+     - 346.426
+     - 1108.900
+     - 731.224
+   * - supply ramp
+     - tt
+     - 16
+     - 109.601
+     - 136.772
+     - 1048.374
+     - 880.352
+   * - supply ramp
+     - ss_cold
+     - 25
+     - 171.668
+     - 372.780
+     - 1110.441
+     - 706.411
+   * - supply ramp
+     - ss_hot
+     - 24
+     - 144.342
+     - 239.487
+     - 1083.117
+     - 812.380
+   * - supply ramp
+     - ff_hot
+     - 8
+     - 79.654
+     - 292.317
+     - 1018.424
+     - 694.857
+   * - supply ramp
+     - ss_cold_fastpass
+     - 18
+     - 154.519
+     - 351.167
+     - 1093.288
+     - 710.871
+
+.. figure:: wake.png
+   :width: 640
+
+   Gain envelope of a 2.40 GHz, -40 dBm tone from the en edge with bias_ok
+   and ready, at tt (code 16) and at ss_cold (code 25), the slowest corner.
+   The dotted lines are the AC gain of the same code, and the settling and
+   ready limits are marked.
+
+7. Tuning
+---------
+
+The centre of a code is the midpoint of the two -3 dB edges of S21 around
+its peak, and the gain is S21 at that centre. Code 0 tunes highest. Over the
+32 codes the centre moves by 330 to 400 MHz at the five corners, in
+steps of at most 22 MHz within the band, so some code lies within 15 MHz of
+every channel at every corner, sample and crossing. The plots of this
+datasheet were drawn by tools/plot_datasheet.py (``make plots``) from the
+sign-off run of section 5, with the cores extracted.
+
+.. figure:: tuning.png
+   :width: 640
+
+   Centre frequency of every code at the five corners, with the cores
+   extracted. The band from 2.36 to 2.50 GHz is shaded.
+
+.. figure:: passbands.png
+   :width: 640
+
+   S21 of the macro at tt at the codes nearest 2.36, 2.43 and 2.50 GHz.
+
+.. figure:: match_noise.png
+   :width: 640
+
+   S11 and noise figure across the band at the same three codes at tt.
+
+The calibration record gives the code whose model centre lies nearest each
+5 MHz channel from 2.36 to 2.50 GHz, at every corner and at -20, 27 and
+85 C. ``make records`` (tools/records.py) wrote it, with the passband, gain
+and rejection of every code at each of those corners and temperatures, to
+doc/records/calibration.csv and doc/records/passbands.csv from the model run
+of commit c3cb573, and the run's log and failures (none) to
+doc/records/records.log. The model was fitted to the block runs of each
+corner at each temperature. ss_cold and ss_hot differ only in temperature,
+so their columns agree. The worst centre error of the model at its three
+checked codes over these 15 runs was 0.23% (about 5.6 MHz), under a third
+of the largest step between codes in the band.
+
+========  ====  ====  ====  =======  =======  =======  ======  ======  ======  ======  ======  ======  ================  ================  ================
+Channel   tt    tt    tt    ss_cold  ss_cold  ss_cold  ss_hot  ss_hot  ss_hot  ff_hot  ff_hot  ff_hot  ss_cold_fastpass  ss_cold_fastpass  ss_cold_fastpass
+(GHz)     -20   27    85    -20      27       85       -20     27      85      -20     27      85      -20               27                85
+========  ====  ====  ====  =======  =======  =======  ======  ======  ======  ======  ======  ======  ================  ================  ================
+2.360     19    18    17    28       28       28       28      28      28      12      11      10      20                19                18
+2.365     19    18    17    27       27       27       27      27      27      12      11      10      20                19                18
+2.370     18    18    17    27       27       26       27      27      26      11      11      10      20                19                17
+2.375     18    18    16    27       26       26       27      26      26      11      10      9       19                18                17
+2.380     18    17    16    26       26       25       26      26      25      11      10      9       19                18                17
+2.385     18    17    16    26       26       25       26      26      25      11      10      9       19                18                16
+2.390     17    17    16    26       25       24       26      25      24      10      10      8       18                17                16
+2.395     17    16    15    26       25       24       26      25      24      10      9       8       18                17                16
+2.400     17    16    15    25       25       24       25      25      24      10      9       8       18                17                15
+2.405     17    16    15    25       24       23       25      24      23      10      9       8       18                17                15
+2.410     16    16    15    25       24       23       25      24      23      9       9       7       17                16                15
+2.415     16    15    14    24       24       23       24      24      23      9       8       7       17                16                15
+2.420     16    15    14    24       23       22       24      23      22      9       8       7       17                16                14
+2.425     16    15    14    24       23       22       24      23      22      9       8       7       17                16                14
+2.430     15    15    13    24       23       22       24      23      22      8       8       6       16                15                14
+2.435     15    14    13    23       23       22       23      23      22      8       7       6       16                15                13
+2.440     15    14    13    23       22       21       23      22      21      8       7       6       16                15                13
+2.445     15    14    13    23       22       21       23      22      21      8       7       6       15                14                13
+2.450     15    14    12    23       22       21       23      22      21      7       7       5       15                14                12
+2.455     14    13    12    22       22       20       22      22      20      7       6       5       15                14                12
+2.460     14    13    12    22       21       20       22      21      20      7       6       5       15                14                12
+2.465     14    13    12    22       21       20       22      21      20      7       6       4       14                13                11
+2.470     14    13    11    22       21       20       22      21      20      7       6       4       14                13                11
+2.475     13    12    11    21       21       19       21      21      19      6       5       4       14                13                11
+2.480     13    12    11    21       20       19       21      20      19      6       5       4       14                12                10
+2.485     13    12    11    21       20       19       21      20      19      6       5       3       13                12                10
+2.490     13    12    10    21       20       19       21      20      19      5       4       3       13                12                10
+2.495     12    12    10    21       20       18       21      20      18      5       4       3       13                11                9
+2.500     12    11    10    20       19       18       20      19      18      5       4       2       12                11                9
+========  ====  ====  ====  =======  =======  =======  ======  ======  ======  ======  ======  ======  ================  ================  ================
+
+8. Behavioural model
+--------------------
+
+model/preselector.va is a small-signal model of the whole macro for
+OpenVAF, with the ports rf_in, rf_out and vss and the tuning code as an
+instance parameter. It is built from the circuit's own parts:
+
+- The DAC string gives vtune as the string top voltage times n/48, with n
+  equal to 12 at code 0 and to 13 plus the code above it. The five levels sit
+  on units 7, 10, 13, 16 and 19, and each level net is fed through the
+  string's Thevenin resistance and bypassed by its cmim.
+- Each MOSCAP sub-bank has a channel capacitance from the resonator node to
+  its level of C = Cov + Cox s / (1 + s), with
+  s = ln(1 + exp((vtune - Vlevel - Vth) / Vslope)). The share of the oxide
+  capacitance that the channel does not screen, Cox / (1 + s), goes to
+  ground scaled by a depletion ratio. node_a and node_b share the five laws.
+- Each resonator node has a fixed capacitance and a conductance
+  proportional to its summed channel capacitance, which carries the MOSCAP
+  and tap loss.
+- The arms and the stub are inductors in series with their coil
+  resistance. The taps, the cross-coupling capacitor, the port capacitances,
+  the input bleed and the stub bypass complete the resonator.
+- The LNA input is a series R, L and C with a shunt capacitance at rf_in. A
+  transconductance acts on the voltage of the input capacitor through a
+  first-order delay and drives the drawn drain network (drain coil, shunt
+  rppd, output match cmim and output coil) with a fitted drain capacitance
+  and conductance. Its noise is one voltage source in series with rf_in.
+
+The model has no reverse path through the LNA and no large-signal or
+time-domain behaviour, so it serves the tuning and passband records but not
+linearity or wake-up.
+
+The model bench fits every parameter at each corner from block runs of that
+corner alone, with the cores extracted: the DAC's operating point at every
+code, the admittance of the extracted resonator core at 2.43 GHz with
+node_a and node_b biased at every code's vtune, the coil model at each
+inductance, the LNA's S-parameters and input noise from 1.8 to 3.2 GHz with
+bias_ref biasing it, and the LNA's drain network devices as they are in the
+extracted netlist. The fitted values at tt, as the model bench wrote them
+into its model deck in the sign-off run of section 5, are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Fitted at tt
+   * - DAC string
+     - Top 1.175 V, unit 83.8 ohm, header 85.6 ohm
+   * - Sub-banks 1 to 5, Cov / Cox (fF)
+     - 14.3 / 47.4, 12.4 / 38.2, 10.9 / 32.9, 10.9 / 32.5, 11.6 / 35.3
+   * - Sub-banks 1 to 5, Vth (V) / Vslope (mV)
+     - 0.348 / 44.7, 0.360 / 42.6, 0.370 / 41.1, 0.377 / 39.9, 0.382 / 38.8
+   * - Resonator node
+     - 44.9 fF fixed, depletion ratio 0.095
+   * - Taps and cross-coupling
+     - 213.8 and 213.7 fF, 116.0 fF
+   * - Coils at 2.43 GHz
+     - Arms 10 nH with 10.18 ohm, stub 1.04 nH with 1.06 ohm
+   * - LNA input
+     - 51.4 ohm, 9.33 nH, 0.553 pF, 67.5 fF shunt
+   * - LNA gain
+     - 37.5 mS with an 18.1 ps delay
+   * - LNA noise
+     - 0.568 nV/rtHz at the input
+
+The model is then run over all 32 codes, and the transistors' AC of the
+front end is run at the three codes whose model centres lie nearest 2.36,
+2.43 and 2.50 GHz. The agreement of the model with the transistors at
+each corner of the sign-off run is given below, with the coverage of the
+model over every code beside the transistors' coverage from the tune bench.
+The largest error is at the high codes of the slow corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Centre error (%)
+     - Model coverage (MHz)
+     - Transistor coverage (MHz)
+   * - tt
+     - 0.0261
+     - 10.298
+     - 10.309
+   * - ss_cold
+     - 0.1999
+     - 10.474
+     - 10.671
+   * - ss_hot
+     - 0.2276
+     - 9.725
+     - 9.897
+   * - ff_hot
+     - 0.0639
+     - 9.391
+     - 9.409
+   * - ss_cold_fastpass
+     - 0.0581
+     - 9.338
+     - 9.45
+
+.. figure:: model.png
+   :width: 640
+
+   Model centre of every code against the transistors' centres at tt (from
+   the tune bench at every code and from the model bench at its three
+   codes), and the model's passbands against the transistors' at those three
+   codes.
+
+9. Layout
+---------
+
+The LNA core and the resonator core are drawn by one Magic Tcl script each
+(layout/lna_core.tcl and layout/resonator_core.tcl) from the kit's device
+generators, and ``make layout`` writes their GDS. The coils lie outside the
+drawn cells, because Magic extracts no inductance. Both cores have zero DRC
+errors and match their schematics in LVS in the sign-off runs of their own
+configurations, and every transistor figure of section 5 uses the netlists
+that signoff extracts from them. The bias reference, the DAC and the
+sequencer are not drawn and are simulated from their SPICE netlists.
+
+The two cores are summarised below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size (um)
+     - Extracted devices
+     - Matching
+   * - lna_core
+     - 147.1 x 76.2
+     - 155 MOS fingers, 4 rppd, 5 cmim
+     - M1 in three blocks of 25 fingers with the replica's two fingers
+       between them, M2 likewise with the replica cascode
+   * - resonator_core
+     - 114.6 x 236.7
+     - 50 MOS fingers, 19 cmim, 2 rppd
+     - node_a and node_b sub-banks and their level nets mirrored about the
+       centre line
+
+The extracted capacitance of the main nets is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted capacitance (fF)
+   * - node_a, node_b
+     - 22.4, 22.2
+   * - res_in, rf_out
+     - 6.9, 5.8
+   * - LNA gate
+     - 69.5, of which 17.6 to the cascode node
+   * - LNA source
+     - 61.2
+   * - LNA cascode node
+     - 116.6
+   * - LNA drain
+     - 67.0
+   * - lna_out
+     - 7.9
+
+.. figure:: lna_core_layout.png
+   :width: 420
+
+   lna_core, 147.1 x 76.2 um.
+
+.. figure:: resonator_core_layout.png
+   :width: 220
+
+   resonator_core, 114.6 x 236.7 um.
+
+10. Caveats
+-----------
+
+The coils are the project's lumped model, an inductor in series with the
+resistance that gives a Q of 15 at 2.43 GHz. It has no self-resonance, no
+capacitance to the substrate, no mutual coupling between the coils and no Q
+that changes with frequency, so the skirts far from the band and the
+rejection near the transmission zeros are only as good as that model.
+
+The kit's MOSCAP model leaves out the channel resistance in its default
+quasi-static mode, which every sign-off run uses, so the resonator loss is
+optimistic. The kit's RF mode (rfmode=1) on every MOSCAP finger of the
+extracted resonator core bounds it, with a fixed 40 ohm gate resistance for
+each finger. tools/rfmode_bound.sh (``make rfmode``) reran the tune bench
+that way, outside the sign-off, on the cells of the sign-off run of commit
+64c187a, which are those of f5022c1. Under that bound every tune row still
+holds at the five corners, with the least margin in the upper rejection
+(10.82 dB at ss_hot) and in the coverage (14.04 MHz at ss_cold).
+
+No bench simulates the following:
+
+- ESD protection, bond pads, the package and the board, and any inductance
+  of the supply and ground returns.
+- Substrate coupling between the LNA, the coils and the logic, and the
+  coils' own layout.
+- Blocking, compression and intermodulation away from typical (the IIP3 row
+  is run at tt only).
+- Supply ramps slower than 100 ns with en tied high, and supply noise.
+- Noise of the macro while the sequencer clocks. ngspice has no periodic
+  noise analysis and its devices are silent in transient, so the noise figure
+  comes from .noise with the sequencer idle.
+- The layout of the bias reference, the DAC and the sequencer. The
+  sequencer's routed layout of the stock flow is timed and checked but is not
+  part of the macro's netlist.
+- Mismatch beyond 8 fixed-seed samples at tt, and mismatch at the other
+  corners.
+
+The wake benches run at reltol 1e-3 with a step of a sixteenth of the carrier
+period. Their tone gain after ready lies about 0.1 dB under the AC gain at
+typical.
