@@ -5,11 +5,10 @@
 read_liberty $::env(SEQUENCER_LIB)
 read_db      $::env(SEQUENCER_RESULTS)/6_final.odb
 
+# The SDC carries the 5% derate, so the flow repairs with it too.
 set ::clock_tree_built 1
 read_sdc  $::env(SEQUENCER_SDC)
 read_spef $::env(SEQUENCER_RESULTS)/6_final.spef
-set_timing_derate -early 0.95
-set_timing_derate -late  1.05
 
 report_parasitic_annotation
 check_setup -verbose

@@ -81,10 +81,8 @@ def skirts(band):
                 s11_db=rf.worst_match(band["freq"], band["s11"], band["centre_hz"]))
 
 
-def sweep(corner, title):
+def analyse_sweep(plots, report=print):
     """Every code's passband (None where none was found) and the array of centres."""
-    spice.run(corner.folder, "sweep", sweep_deck(corner, title))
-    plots = spice.plots(corner.folder, "sweep")
     if len(plots) != CODES:
         raise MeasureError(f"expected {CODES} AC plots, found {len(plots)}")
     bands = []
@@ -92,9 +90,15 @@ def sweep(corner, title):
         try:
             bands.append(analyse(plot))
         except MeasureError as error:
-            print(f"* code {code}: {error}")
+            report(f"* code {code}: {error}")
             bands.append(None)
     centres = np.array([band["centre_hz"] if band else np.nan for band in bands])
     if not np.any(np.isfinite(centres)):
         raise MeasureError("no code gave a passband")
     return bands, centres
+
+
+def sweep(corner, title):
+    """Run the code sweep of the front end and analyse it."""
+    spice.run(corner.folder, "sweep", sweep_deck(corner, title))
+    return analyse_sweep(spice.plots(corner.folder, "sweep"))

@@ -86,20 +86,12 @@ def save(figure, path):
 # ----------------------------------------------------------------------------
 
 def sweep(folder):
-    """Every code's analysed AC plot (None where no passband was found) and the centres in Hz."""
-    plots = rawfile.read(folder / "sweep.raw")
-    if len(plots) != macro.CODES:
-        raise MeasureError(f"{folder / 'sweep.raw'}: expected {macro.CODES} AC plots, found {len(plots)}")
-    bands = []
-    for plot in plots:
-        try:
-            bands.append(macro.analyse(plot))
-        except MeasureError:
-            bands.append(None)
-    centres = np.array([band["centre_hz"] if band else np.nan for band in bands])
-    if not np.any(np.isfinite(centres)):
-        raise MeasureError(f"{folder / 'sweep.raw'}: no code gave a passband")
-    return bands, centres
+    """Every code's analysed AC plot of a recorded tune run, as the bench analysed it."""
+    path = folder / "sweep.raw"
+    try:
+        return macro.analyse_sweep(rawfile.read(path), report=lambda line: None)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
 
 
 def tuned_codes(centres):
