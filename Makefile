@@ -16,7 +16,7 @@ TYPICAL       := tune wake wake_ramp powerdown stability startup iip3 model logi
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS     := ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_fastpass,ff_hot_slowpass
 
-.PHONY: all build venv logic layout model typical crossings records rfmode plots test check clean
+.PHONY: all build venv logic layout model typical crossings sweep records plots test check clean
 
 all: build typical
 
@@ -69,13 +69,27 @@ crossings: build
 	    --samples 0 --out build/signoff/crossings
 	@cat build/signoff/crossings/spec/table.md
 
+# Every combination of process, supply, temperature and passives, outside CI,
+# about 45 minutes on 8 cores. The record is written even when a row fails there.
+SWEEP_CORNERS := $(shell sed -n 's/^name *= *"\([a-z]*_1v[0-9]*_m\?[0-9]*_r[bw]cs_c[bw]cs\)"/\1/p' benches/sweep.toml)
+SPAN_ENDS     := $(filter ff_% fs_%,$(filter %_cwcs,$(SWEEP_CORNERS))) $(filter ss_% sf_%,$(filter %_cbcs,$(SWEEP_CORNERS)))
+comma         := ,
+empty         :=
+space         := $(empty) $(empty)
+
+sweep: build
+	status=0; \
+	signoff sim benches/sweep.toml startup powerdown stability --samples 0 \
+	    --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --out build/signoff/sweep || status=1; \
+	signoff sim benches/sweep.toml tune --samples 0 \
+	    --corner $(subst $(space),$(comma),$(strip $(SPAN_ENDS))) --out build/signoff/sweep_tune || status=1; \
+	{ echo "# Written by tools/results_table.py --sweep from make sweep at $$(git rev-parse --short HEAD)"; \
+	  $(PYTHON) tools/results_table.py --sweep build/signoff/sweep build/signoff/sweep_tune; } > doc/records/sweep.csv; \
+	exit $$status
+
 # Model records at every corner and at -20, 27 and 85 C, outside CI, about 3 minutes on 2 cores
 records: build
 	$(PYTHON) tools/records.py
-
-# Tune rows with the MOSCAPs in the kit's RF mode, on the last sign-off run, outside CI
-rfmode: venv
-	tools/rfmode_bound.sh build/signoff/preselector build/rfmode
 
 # Datasheet plots from the last sign-off run
 plots: venv

@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, macro, rf, spice, twotone  # noqa: E402
+from measure import MeasureError, macro, netlist, rf, spice, twotone  # noqa: E402
 
 TARGET = 2.43e9
 SPACING = 10e6
@@ -21,6 +21,7 @@ RUN_IN = 40e-9
 
 def main():
     corner = spice.Corner()
+    print(netlist.simulation_view(corner, merged=netlist.DRAWN))
     bands, centres = macro.sweep(corner, "iip3 code search")
     code = rf.nearest_code(centres, TARGET)
     centre = centres[code]

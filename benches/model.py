@@ -16,16 +16,21 @@ import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, fit, macro, rf, spice  # noqa: E402
+from measure import MeasureError, fit, macro, netlist, rf, spice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCE = ROOT / "model/preselector.va"
 OSDI = ROOT / "build/model/preselector.osdi"
 
 TARGETS = (2.36e9, 2.43e9, 2.50e9)
+COMPARED = (2.33e9, 2.53e9)
 REFERENCE = 2.43e9
 LEVELS = 5
 LNA_SWEEP = (1.8e9, 3.2e9, 141)
+
+# KLU factors the RF-mode resonator core about a third faster than the default
+# solver. It takes no .nodeset and breaks .noise, so it stays in this block run.
+RESONATOR_OPTIONS = ".options klu\n"
 CURVE_STEP = 4
 
 
@@ -162,7 +167,8 @@ def resonator_run(corner, biases, levels, middle):
     lines += bias(middle)
     for port in once:
         lines += drive(port)
-    deck = (f"* model bench: resonator_core admittance at {corner.name}\n" + corner.preamble() + "\n".join(sources)
+    deck = (f"* model bench: resonator_core admittance at {corner.name}\n" + corner.preamble() + RESONATOR_OPTIONS
+            + "\n".join(sources)
             + "\nXres " + " ".join(f"p_{port}" for port in RESONATOR_PORTS) + " resonator_core\n" + control(lines))
     spice.run(corner.folder, "resonator", deck)
     plots = spice.plots(corner.folder, "resonator")
@@ -371,19 +377,16 @@ def model_noise(corner, p, chosen):
             for (_, centre), plot in zip(chosen, plots)]
 
 
-def transistor_run(corner, codes):
-    """AC of the whole front end on transistors at the chosen codes, as the tune bench builds it."""
-    start, stop, points = macro.SWEEP
-    lines = []
-    for code in codes:
-        lines += macro.set_code(code, corner.vdd) + [f"ac lin {points} {start} {stop}",
-                                                     "write front.raw v(rf_in) v(rf_out)"]
-    spice.run(corner.folder, "front", macro.front(corner, "model bench, transistors") + control(lines))
+def transistor_run(corner):
+    """AC of the whole front end on transistors at every code, as the tune bench builds it."""
+    nodesets = macro.operating_point(corner, "model bench, operating point")
+    spice.run(corner.folder, "front", macro.sweep_deck(corner, "model bench, transistors", name="front",
+                                                        nodesets=nodesets))
     plots = spice.plots(corner.folder, "front")
-    if len(plots) != len(codes):
-        raise MeasureError(f"expected {len(codes)} front-end AC plots, found {len(plots)}")
+    if len(plots) != macro.CODES:
+        raise MeasureError(f"expected {macro.CODES} front-end AC plots, found {len(plots)}")
     results = {}
-    for code, plot in zip(codes, plots):
+    for code, plot in enumerate(plots):
         freq = plot["frequency"].real
         results[code] = dict(freq=freq, gain=rf.db20(2 * plot["v(rf_out)"]))
         try:
@@ -420,6 +423,7 @@ def write_codes(path, p, bands, transistors):
 
 
 def write_curves(path, bands, transistors):
+    """S21 of the model and the transistors at the tuned codes, the transistors' only inside their grid."""
     codes = sorted(transistors)
     freq = bands[codes[0]]["freq"]
     with open(path, "w", newline="") as handle:
@@ -428,7 +432,10 @@ def write_curves(path, bands, transistors):
         for index in range(0, len(freq), CURVE_STEP):
             row = [f"{freq[index] / 1e9:.4f}"]
             for code in codes:
-                row += [f"{bands[code]['gain'][index]:.3f}", f"{transistors[code]['gain'][index]:.3f}"]
+                grid, gain = transistors[code]["freq"], transistors[code]["gain"]
+                inside = grid[0] <= freq[index] <= grid[-1]
+                row += [f"{bands[code]['gain'][index]:.3f}",
+                        f"{np.interp(freq[index], grid, gain):.3f}" if inside else ""]
             writer.writerow(row)
 
 
@@ -438,6 +445,7 @@ def write_curves(path, bands, transistors):
 
 def main():
     corner = spice.Corner()
+    print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core",)))
     lna_cell, resonator_cell = ROOT / "cells/lna.spice", ROOT / "cells/resonator.spice"
 
     # DAC
@@ -489,28 +497,36 @@ def main():
 
     print(f"coverage_mhz = {rf.coverage(centres[np.isfinite(centres)], *macro.BAND) / 1e6:.3f}")
 
-    # Transistors at the codes that the model tunes to the three channels
-    codes = sorted({rf.nearest_code(centres, target) for target in TARGETS})
-    transistors = transistor_run(corner, codes)
-    errors = []
-    for code in codes:
-        if "centre_hz" not in transistors[code]:
+    # Transistors at every code
+    transistors = transistor_run(corner)
+    compared = []
+    for code in range(macro.CODES):
+        transistor_centre = transistors[code].get("centre_hz")
+        if transistor_centre is None or not np.isfinite(centres[code]):
             continue
-        model_centre, transistor_centre = centres[code], transistors[code]["centre_hz"]
-        errors.append(100 * abs(model_centre - transistor_centre) / transistor_centre)
-        print(f"* code {code}: model {model_centre / 1e9:.4f} GHz, transistors {transistor_centre / 1e9:.4f} GHz, "
-              f"error {errors[-1]:.3f}%, gain {bands[code]['gain_db']:.2f} against "
-              f"{transistors[code]['gain_db']:.2f} dB")
+        error = centres[code] - transistor_centre
+        compared.append((code, transistor_centre, error))
+        print(f"* code {code:2d}: model {centres[code] / 1e9:.4f} GHz, transistors {transistor_centre / 1e9:.4f} GHz, "
+              f"error {error / 1e6:+7.2f} MHz, gain {bands[code]['gain_db']:6.2f} against "
+              f"{transistors[code]['gain_db']:6.2f} dB")
+    inside = [abs(error) for _, centre, error in compared if COMPARED[0] <= centre <= COMPARED[1]]
+
+    # Agreement at the codes that the model tunes to the three channels
+    codes = sorted({rf.nearest_code(centres, target) for target in TARGETS})
+    errors = [100 * abs(centres[code] - transistors[code]["centre_hz"]) / transistors[code]["centre_hz"]
+              for code in codes if "centre_hz" in transistors[code]]
     figures = model_noise(corner, p, [(code, centres[code]) for code in codes])
     print("* model noise figure: " + ", ".join(f"code {code} {nf:.2f} dB" for code, nf in zip(codes, figures)))
 
     write_codes(corner.folder / "model.csv", p, bands, transistors)
-    write_curves(corner.folder / "model_curves.csv", bands, transistors)
+    write_curves(corner.folder / "model_curves.csv", bands, {code: transistors[code] for code in codes})
     (corner.folder / "model.cir").write_text(model_card(p))
 
     # A code whose transistor passband was not found leaves the agreement unmeasured.
     if len(errors) == len(codes):
         print(f"fc_error_pct = {rf.worst(errors, 'max'):.4f}")
+    if inside:
+        print(f"centre_error_mhz = {rf.worst(inside, 'max') / 1e6:.3f}")
     print(f"cpu_s = {spice.cpu_seconds():.1f}")
 
 

@@ -9,13 +9,13 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, macro, rf, spice  # noqa: E402
+from measure import MeasureError, macro, netlist, rf, spice  # noqa: E402
 
 TARGETS = (2.36e9, 2.43e9, 2.50e9)
 NOISE_BAND = (2.30e9, 2.56e9, 53)
 
 
-def noise_deck(corner, chosen):
+def noise_deck(corner, chosen, nodesets):
     lines = [".control", "set num_threads=1", "set appendwrite"]
     for code, centre in chosen:
         lines += macro.set_code(code, corner.vdd)
@@ -30,12 +30,19 @@ def noise_deck(corner, chosen):
         lines += [f"noise v(rf_out) vrf lin {points} {start:.6e} {stop:.6e}",
                   "setplot previous", "write noise_band.raw inoise_spectrum"]
     lines += [".endc"]
-    return macro.front(corner, "tune noise") + "\n".join(lines) + "\n"
+    return macro.front(corner, "tune noise") + nodesets + "\n".join(lines) + "\n"
 
 
 def main():
     corner = spice.Corner()
-    bands, centres = macro.sweep(corner, "tune bench")
+
+    # MOSCAP loss
+    # The kit's default MOS mode leaves out the channel resistance, so every
+    # finger of the drawn resonator runs in the RF mode, each with its own gate
+    # resistance. The LNA's fingers share all four nets and run as one device.
+    print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core",)))
+    nodesets = macro.operating_point(corner, "tune bench, operating point")
+    bands, centres = macro.sweep(corner, "tune bench", nodesets)
 
     # Code table
     print("* code  centre_ghz  gain_db  bw_pct")
@@ -53,9 +60,11 @@ def main():
     tuned = [(code, centres[code]) for code in (rf.nearest_code(centres, target) for target in TARGETS)]
     for target, (code, centre) in zip(TARGETS, tuned):
         print(f"* {target / 1e9:.2f} GHz: code {code}, centre {centre / 1e9:.4f} GHz")
-    chosen = {code: macro.skirts(bands[code]) for code, _ in tuned}
+    wide = macro.wide(corner, "tune bench, tuned codes", sorted({code for code, _ in tuned}), nodesets)
+    chosen = {code: macro.skirts(band) for code, band in wide.items()}
+    tuned = [(code, chosen[code]["centre_hz"]) for code, _ in tuned]
 
-    spice.run(corner.folder, "noise", noise_deck(corner, tuned))
+    spice.run(corner.folder, "noise", noise_deck(corner, tuned, nodesets))
     noise = spice.plots(corner.folder, "noise")
     if len(noise) != len(tuned):
         raise MeasureError(f"expected {len(tuned)} noise plots, found {len(noise)}")

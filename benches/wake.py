@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import MeasureError, macro, rf, spice  # noqa: E402
+from measure import MeasureError, macro, netlist, rf, spice  # noqa: E402
 from measure.envelope import envelope, first_rise, settle_time  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -126,6 +126,7 @@ def main():
     case = parser.parse_args().case
 
     corner = spice.Corner()
+    print(netlist.simulation_view(corner, merged=netlist.DRAWN))
     if not SEQUENCER.is_file():
         raise MeasureError(f"{SEQUENCER} is missing; run make logic")
     link = corner.folder / "sequencer"

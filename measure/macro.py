@@ -8,6 +8,7 @@ from measure import MeasureError, rf, spice
 BAND = (2.36e9, 2.50e9)
 SEARCH = (2.05e9, 2.85e9)
 SWEEP = (1.8e9, 3.2e9, 701)
+CODE_SWEEP = (1.96e9, 2.96e9, 126)
 CODES = 32
 
 # Source and load
@@ -52,15 +53,35 @@ def front(corner, title, code=0, ok_load=True, **sources):
             + fixture(corner, **sources) + bits(code, corner.vdd) + "Cok bias_ok 0 5f\n" * ok_load + FRONT)
 
 
-def sweep_deck(corner, title):
-    """AC deck of the front end over every code."""
-    start, stop, points = SWEEP
+def operating_point(corner, title, code=0):
+    """.nodeset cards for every node of the front end, from one operating point at a code.
+
+    Without them the bias loop sends every code's operating point through gmin
+    stepping, some 500 Newton iterations, which cost more than the AC sweep itself.
+    """
+    deck = front(corner, title, code) + ".control\nset num_threads=1\nop\nwrite op.raw all\n.endc\n"
+    spice.run(corner.folder, "op", deck)
+    (plot,) = spice.plots(corner.folder, "op")
+    nodes = [name for name in plot.vectors if name.startswith("v(") and "#" not in name]
+    if not nodes:
+        raise MeasureError("the operating point holds no node voltage")
+    return "".join(f".nodeset {name}={plot[name][0].real:.6g}\n" for name in nodes)
+
+
+def sweep_deck(corner, title, codes=range(CODES), grid=CODE_SWEEP, name="sweep", nodesets=""):
+    """AC deck of the front end at the given codes.
+
+    Every code's passband lies inside the 8 MHz grid of CODE_SWEEP, which holds
+    2.40 GHz and moved no centre by more than 0.03 MHz against a 2 MHz grid at
+    tt. The 2 MHz grid of SWEEP reaches 300 MHz beyond the band for rejection.
+    """
+    start, stop, points = grid
     lines = [".control", "set num_threads=1", "set appendwrite"]
-    for code in range(CODES):
+    for code in codes:
         lines += set_code(code, corner.vdd)
-        lines += [f"ac lin {points} {start} {stop}", "write sweep.raw v(rf_in) v(rf_out)"]
+        lines += [f"ac lin {points} {start} {stop}", f"write {name}.raw v(rf_in) v(rf_out)"]
     lines += [".endc"]
-    return front(corner, title) + "\n".join(lines) + "\n"
+    return front(corner, title) + nodesets + "\n".join(lines) + "\n"
 
 
 def analyse(plot):
@@ -98,7 +119,18 @@ def analyse_sweep(plots, report=print):
     return bands, centres
 
 
-def sweep(corner, title):
+def sweep(corner, title, nodesets=None):
     """Run the code sweep of the front end and analyse it."""
-    spice.run(corner.folder, "sweep", sweep_deck(corner, title))
+    nodesets = operating_point(corner, title) if nodesets is None else nodesets
+    spice.run(corner.folder, "sweep", sweep_deck(corner, title, nodesets=nodesets))
     return analyse_sweep(spice.plots(corner.folder, "sweep"))
+
+
+def wide(corner, title, codes, nodesets=""):
+    """The passbands of a few codes over the whole 2 MHz grid, for rejection and match."""
+    codes = list(codes)
+    spice.run(corner.folder, "wide", sweep_deck(corner, title, codes, SWEEP, "wide", nodesets))
+    plots = spice.plots(corner.folder, "wide")
+    if len(plots) != len(codes):
+        raise MeasureError(f"expected {len(codes)} wide AC plots, found {len(plots)}")
+    return {code: analyse(plot) for code, plot in zip(codes, plots)}

@@ -34,6 +34,12 @@ class Corner:
             if not path.is_file():
                 raise MeasureError(f"{path} does not exist")
 
+    def use_netlist(self, name, text):
+        """Simulate a view of the cells written into the run folder in place of signoff's netlist."""
+        path = self.folder / name
+        path.write_text(text)
+        self.netlist = path
+
     def preamble(self, *parents):
         lines = [f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{ROOT / "cells" / (name + ".spice")}"' for name in parents]

@@ -162,7 +162,30 @@ def times(run):
     return "\n".join(lines)
 
 
+def sweep(values, *tune_runs):
+    """Every row's figure at every corner of a sweep, one line a corner, with the tune spans."""
+    rows = list(csv.DictReader(open(values)))
+    names = list(dict.fromkeys(row["row"] for row in rows))
+    corners = list(dict.fromkeys(row["where"] for row in rows))
+    found = {(row["row"], row["where"]): row["value"] for row in rows}
+    for run in tune_runs:
+        for folder in sorted((Path(run) / "spec/tune").iterdir()):
+            if folder.name not in corners:
+                corners.append(folder.name)
+            spans = figures(folder / "command.log")
+            for key in ("span_low_ghz", "span_high_ghz"):
+                found[(key, folder.name)] = f"{spans[key]:.4f}" if key in spans else "none"
+    if tune_runs:
+        names += ["span_low_ghz", "span_high_ghz"]
+    lines = [",".join(["corner"] + names)]
+    lines += [",".join([corner] + [found.get((name, corner), "") or "none" for name in names]) for corner in corners]
+    return "\n".join(lines)
+
+
 if __name__ == "__main__":
+    if len(sys.argv) > 1 and sys.argv[1] == "--sweep":
+        print(sweep(Path(sys.argv[2]) / "spec/values.csv", *sys.argv[3:]))
+        sys.exit(0)
     if len(sys.argv) < 2:
         sys.exit("usage: results_table.py [--datasheet] RUN_FOLDER | --calibration [MORE_RUN_FOLDERS]  (each holding spec/)")
     if sys.argv[1] == "--calibration":
