@@ -30,9 +30,9 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
 1.4 Gate resistance of the RF device mode
    With the kit's rfmode=1, every instance gets a fixed 40 ohm of gate
    resistance that does not scale with fingers, and the noise figure rose to
-   3.6 dB. The cells use the default mode, which has no gate resistance, so the
-   noise figure is optimistic by the real gate resistance of 75 fingers, well
-   under 1 ohm.
+   3.6 dB. The LNA keeps the default mode, which has no gate resistance.
+   Its 75 fingers in parallel have well under 1 ohm of gate resistance, and
+   the wiring in the gate and source paths is estimated in note 1.13.
 
 1.5 ngspice crash in a measure
    ngspice 45 crashes on ``meas sp X when s21=<earlier result>``. The decks
@@ -71,6 +71,144 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    copy 0.5 dB came from the 17.6 fF from casc to gate and 0.26 dB from drain
    to gate, and the added drain capacitance moves the output resonance low.
    Ld was not re-tuned for the drawn drain load.
+
+1.11 DC current of the drawn core
+   The source and drain bands were 0.8 um Metal3, 5.5 mA/um at the 4.38 mA
+   of ff_hot against the 2 mA/um of the kit's technology LEF, and the source
+   left the cell on one Via3 cut (11 mA against 0.4 mA). Each band now
+   carries Metal4 and Metal5 on continuous via fields, the source a 1.8 um
+   TopMetal1 strap and the drain a TopMetal1 landing, every finger column
+   has two stacked Via1 and Via2 cuts, and Metal4 risers join the two casc
+   bands of each block. The table below is computed from the dimensions in
+   layout/lna_core.tcl and the cut counts of its GDS, for 4.38 mA (58.4 uA a
+   finger, 116.8 uA a shared column). Where layers run in parallel, each
+   carries its share by conductance. The LEF gives no limit for Cont, and
+   its limits for the others are Metal1 1 mA/um, Metal2 to Metal5 2 mA/um,
+   TopMetal1 15 mA/um, 0.4 mA a Via1 to Via4 cut and 1.4 mA a TopVia1 cut.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Layer
+        - Width or cuts
+        - Current (mA)
+        - Density
+      * - src, drain, casc columns
+        - Cont
+        - 10 a column
+        - 0.117
+        - 0.012 mA a cut
+      * - src, drain, casc columns
+        - Metal1
+        - 0.26 um
+        - 0.117
+        - 0.45 mA/um
+      * - src, drain, casc columns
+        - Via1
+        - 2 a column
+        - 0.117
+        - 0.058 mA a cut
+      * - src, drain, casc columns
+        - Metal2 pad
+        - 0.20 um
+        - 0.117
+        - 0.58 mA/um
+      * - src, drain, casc columns
+        - Via2
+        - 2 a column
+        - 0.117
+        - 0.058 mA a cut
+      * - src
+        - Metal3, Metal4, Metal5
+        - 0.8 um each
+        - 0.31 each
+        - 0.39 mA/um
+      * - src
+        - Via3, Via4
+        - 226 each
+        - 4.38
+        - 0.019 mA a cut
+      * - src
+        - TopVia1
+        - 56
+        - 4.38
+        - 0.078 mA a cut
+      * - src
+        - TopMetal1 strap and pin
+        - 1.8 um
+        - 4.38
+        - 2.43 mA/um
+      * - drain
+        - Metal3, Metal4, Metal5
+        - 0.8, 1.28, 0.8 um
+        - 3.77
+        - 1.31 mA/um
+      * - drain
+        - Via3, Via4
+        - 232 each
+        - 4.38
+        - 0.019 mA a cut
+      * - drain
+        - TopVia1 at the landing
+        - 10
+        - 4.38
+        - 0.44 mA a cut
+      * - drain
+        - TopMetal1 landing and pin
+        - 1.8 um
+        - 4.38
+        - 2.43 mA/um
+      * - casc
+        - Metal4 riser, 4 Via3 cuts an end
+        - 0.73 um
+        - 0.73 at most
+        - 1.00 mA/um, 0.18 mA a cut
+      * - casc
+        - Metal3 bands and end link
+        - 0.8 um
+        - 0.73 at most
+        - 0.91 mA/um
+
+1.12 Drain strap coupled to the gate
+   A full-length TopMetal1 drain strap raised drain to gate from 1.68 to
+   3.30 fF, and S21 of the extracted LNA at ff_hot fell from 13.39 to
+   12.96 dB (lna_ac). The drain keeps TopMetal1 only at its landing, the gate
+   rail no longer crosses the cascode row, the input cmim is fed from the left
+   end of the gate strap, and a Metal5 shield on vss lies between the drain
+   strap and that cmim. Drain to gate is 1.95 fF and S21 13.24 dB.
+
+1.13 Wiring resistance in the gate and source paths
+   The gate rail met the input cmim on one Via4 cut and the gate strap on one
+   Via3 cut, and the source left on one Via3 cut. Those paths held about
+   33 ohm (typical via resistance) to 67 ohm (high corner) in series with the
+   input, outside the capacitance-only extraction. The gate feed now has six
+   cuts at each level and joins the strap through 13 Via3 cuts. Estimated by
+   hand from the script's dimensions, with Metal1 at 0.135 ohm/sq, Metal2 to
+   Metal5 at 0.103 ohm/sq, TopMetal1 at 0.021 ohm/sq and 9 to 20 ohm a Via1
+   to Via4 cut, about 6 to 10 ohm is left in the gate path and 0.6 to 1.0 ohm
+   in the source path. That adds 0.14 to 0.22 to the noise factor referred to
+   the 50 ohm source, so the extracted noise figures read 0.3 to 0.5 dB low.
+   Most of what is left is the six-cut gate feed.
+
+1.14 Pre-charge switch at ss_cold
+   At ss_cold and 1.08 V the pre-charge pulse lasts 417 ns and takes the
+   switch's gate to 1.080 V, while the LNA gate sits at 0.554 V and the
+   replica at 0.630 V. The switch sees 0.526 V from gate to source against a
+   threshold of 0.555 V, so it conducts in weak inversion at about 18 kohm,
+   no better than the gate filter resistor. The LNA gate settles within 5 mV
+   in 485 ns with it and 503 ns without it, because the replica node itself
+   rises over about 250 ns, and the wake rows are met there with over 600 ns
+   to spare. A PMOS or transmission-gate switch would need the inverted pulse
+   from bias_ref and is left for a later revision.
+
+1.15 Dummy fingers beside the replica
+   M1's 25-finger blocks end beside the replica without dummy fingers. The
+   extracted devices carry no diffusion-length or well-proximity parameters,
+   so dummies would change no simulated figure, and they would lengthen both
+   rows by about 3 um and add source and drain capacitance. The replica's own
+   edge, a single finger on its own diffusion, matters more to the current
+   ratio than M1's two edge fingers out of 75. They are not drawn.
 
 2. Resonator and tuning DAC
 ---------------------------

@@ -154,14 +154,14 @@ proc column_via {row name x} {
         [expr {$x + 0.1}] [expr {$row + $high - 0.06}]
 }
 
-# Metal2 pad with via1 below and via2 above, side by side in a wide band
+# Metal2 pad in a wide band, with two via1 cuts and two via2 cuts stacked
+# on them, so that each cut carries at most a quarter of a finger pair
 proc column_pad {row name x} {
     global band
     lassign $band($name) low high
-    set middle [expr {($low + $high) / 2.0}]
     rect m2   [expr {$x - 0.1}] [expr {$row + $low}] [expr {$x + 0.1}] [expr {$row + $high}]
-    rect via1 [expr {$x - 0.1}] [expr {$row + $low + 0.06}] [expr {$x + 0.1}] [expr {$row + $middle - 0.04}]
-    rect via2 [expr {$x - 0.1}] [expr {$row + $middle + 0.04}] [expr {$x + 0.1}] [expr {$row + $high - 0.06}]
+    rect via1 [expr {$x - 0.1}] [expr {$row + $low + 0.06}] [expr {$x + 0.1}] [expr {$row + $high - 0.06}]
+    rect via2 [expr {$x - 0.1}] [expr {$row + $low + 0.06}] [expr {$x + 0.1}] [expr {$row + $high - 0.06}]
 }
 
 # Source and drain columns. Even columns are the drains.
@@ -223,7 +223,8 @@ set gate_lo  [expr {$row_a + 1.765}]
 set gate_hi  [expr {$row_a + 2.02}]
 set first [lindex $centres 0]
 set last  [lindex $centres end]
-rect m3 [expr {$first - 6.375}] $gate_lo [expr {$last + 6.375}] $gate_hi
+set first_gate [expr {$first - 6.375}]
+rect m3 $first_gate $gate_lo [expr {$last + 6.375}] $gate_hi
 foreach centre $centres kind {main replica main replica main} {
     if {$kind eq "main"} {
         rect via2 [expr {$centre - 6.2}] [expr {$row_a + 1.775}] [expr {$centre + 6.2}] [expr {$row_a + 1.975}]
@@ -281,9 +282,98 @@ rect m2 [expr {$switch_x - 2.0}] [expr {$pchg_y - 0.1}] [expr {$switch_x + 0.1}]
 # replica rail, from the switch to the filter capacitor
 rect m4 $rail_replica [expr {$switch_y - 0.5}] [expr {$rail_replica + $rail}] 14.6
 
-# gate rail, from the switch and R1 through row A to Cin
-rect m4 $gate_rail [expr {$switch_y - 0.8}] [expr {$gate_rail + $rail}] 16.2
-rect via3 [expr {$gate_rail + 0.1}] [expr {$gate_lo + 0.02}] [expr {$gate_rail + $rail - 0.1}] [expr {$gate_hi - 0.02}]
+# gate rail, from the switch and R1 through row A to the M1 gate strap.
+# It stops there, because its crossing of the drain strap coupled drain to
+# gate. Cin is fed from the left end of the gate strap instead.
+rect m4 $gate_rail [expr {$switch_y - 0.8}] [expr {$gate_rail + $rail}] $gate_hi
+
+# ----------------------------------------------------------------------------
+# DC straps
+# ----------------------------------------------------------------------------
+# The source and drain bands carry the whole 4.38 mA of the hottest corner,
+# against 2 mA/um for Metal2 to Metal5 and 0.4 mA a Via1 to Via4 cut. Each
+# band gets Metal4 and Metal5 on top of its Metal3, joined by via fields
+# along its length. The source adds a TopMetal1 strap, which holds its pin.
+# The drain has TopMetal1 only at its landing, because a full-length strap
+# coupled 1.6 fF to the gate and 1.5 fF to gin, and cost 0.2 dB of S21. Its
+# Metal4 is widened over the ibias bar instead.
+set strap_tm1 1.8
+set drain_top [expr {$row_b + 2.0}]
+
+proc band_mid {row name} {
+    global band
+    lassign $band($name) low high
+    return [expr {$row + ($low + $high) / 2.0}]
+}
+
+# Metal4 stays 0.3 um clear of the gate rail where it crosses the row,
+# and may reach past the band on one side, to far.
+proc band_strap {row name x1 x2 far rail_gap} {
+    global band gate_rail rail
+    lassign $band($name) low high
+    set bottom [expr {$row + $low}]
+    set top    [expr {$row + $high}]
+    set spans [list $x1 $x2]
+    if {$rail_gap} {
+        set spans [list $x1 [expr {$gate_rail - 0.3}] [expr {$gate_rail + $rail + 0.3}] $x2]
+    }
+    foreach {left right} $spans {
+        rect m4   $left $bottom $right $top
+        rect m4   $left $far $right $top
+        rect via3 [expr {$left + 0.06}] [expr {$bottom + 0.06}] [expr {$right - 0.06}] [expr {$top - 0.06}]
+        rect via4 [expr {$left + 0.06}] [expr {$bottom + 0.06}] [expr {$right - 0.06}] [expr {$top - 0.06}]
+    }
+    rect m5 $x1 $bottom $x2 $top
+}
+
+proc top_strap {row name x1 x2} {
+    global strap_tm1
+    set middle [band_mid $row $name]
+    rect via5 [expr {$x1 + 0.5}] [expr {$middle - 0.31}] [expr {$x2 - 0.5}] [expr {$middle + 0.31}]
+    rect m6 $x1 [expr {$middle - $strap_tm1 / 2.0}] $x2 [expr {$middle + $strap_tm1 / 2.0}]
+}
+
+band_strap $row_a lower $x0 54.0 [expr {$row_a - 1.52}] 1
+top_strap  $row_a lower $x0 54.0
+band_strap $row_b upper $x0 53.5 $drain_top 0
+
+# drain landing for the coil, 10 um of TopMetal1 on ten TopVia1 cuts
+set landing_x 43.5
+rect m5 $landing_x [expr {$row_b + 0.72}] 53.5 $drain_top
+top_strap $row_b upper $landing_x 53.5
+
+# Metal5 shield on vss between the drain strap and the Cin bottom plate,
+# tied down to the substrate tie row. Without it the strap added 0.8 fF
+# from drain to gate.
+rect m5 5.9 13.1 53.4 13.7
+foreach x {10.0 25.0 40.0} { stack $x 13.5 0.2 1 5 }
+
+# casc: Metal4 risers from M1's drain band to M2's source band, three on
+# each block, so that neither band carries more than a sixth of a block.
+# The one that would land on the gate feed is left out.
+set riser_half 0.305
+proc riser_via {row name x} {
+    global band riser_half
+    lassign $band($name) low high
+    rect via3 [expr {$x - $riser_half}] [expr {$row + $low + 0.06}] \
+        [expr {$x + $riser_half}] [expr {$row + $high - 0.06}]
+}
+set feed_left [expr {$gate_rail - 2.5}]
+foreach centre $centres kind {main replica main replica main} {
+    if {$kind ne "main"} { continue }
+    foreach offset {-4.25 0 4.25} {
+        set x [expr {$centre + $offset}]
+        if {$x + $riser_half + 0.06 > $feed_left - 0.3} { continue }
+        rect m4 [expr {$x - $riser_half - 0.06}] [expr {$row_a + 0.72}] \
+            [expr {$x + $riser_half + 0.06}] [expr {$row_b - 0.72}]
+        riser_via $row_a upper $x
+        riser_via $row_b lower $x
+    }
+}
+
+# gate rail onto the M1 gate strap, a Metal4 tab with one via3 row
+rect m4 $feed_left $gate_lo [expr {$last + 6.3}] $gate_hi
+rect via3 [expr {$feed_left + 0.06}] [expr {$gate_lo + 0.02}] [expr {$last + 6.24}] [expr {$gate_hi - 0.02}]
 
 # ----------------------------------------------------------------------------
 # Level shift Rs
@@ -311,9 +401,15 @@ place lna_core_cap_input  $input_x  $input_y
 place lna_core_cap_bypass $bypass_x $bypass_y
 place lna_core_cap_filter $filter_x $filter_y
 
-# Cin bottom plate (gate) from the gate rail
-rect m5 $gate_rail 15.0 [expr {$gate_rail + $rail}] [expr {$cap_y + 0.2}]
-rect via4 [expr {$gate_rail + 0.1}] 15.1 [expr {$gate_rail + $rail - 0.1}] 15.7
+# Cin bottom plate (gate) from the left end of the M1 gate strap, through
+# six via3 and six via4 cuts and a Metal5 riser clear of the drain strap
+set feed_x 5.1
+rect m3 $feed_x $gate_lo $first_gate $gate_hi
+rect m4 $feed_x $gate_lo 7.6 $gate_hi
+rect via3 [expr {$feed_x + 0.06}] [expr {$gate_lo + 0.02}] 7.54 [expr {$gate_hi - 0.02}]
+rect via4 [expr {$feed_x + 0.06}] [expr {$gate_lo + 0.02}] 7.54 [expr {$gate_hi - 0.02}]
+rect m5 4.9 [expr {$gate_lo - 0.2}] 7.6 [expr {$gate_hi + 0.2}]
+rect m5 4.9 [expr {$gate_lo - 0.2}] 5.6 [expr {$cap_y + 0.2}]
 
 # Cf top plate (replica) and bottom plate (vss)
 stack [rail_mid $rail_replica] 14.0 0.62 4 6
@@ -337,7 +433,6 @@ rect m6 [expr {$ibias_x - 0.95}] 14.0 [expr {$ibias_x + 0.95}] [expr {$cap_y + 4
 set extra_x 55.5
 set extra_y -3.0
 place lna_core_cap_extra $extra_x $extra_y
-rect via3 53.3 [expr {$row_a - 1.4}] 53.9 [expr {$row_a - 0.84}]
 rect m4 53.2 0.5 54.0 [expr {$row_a - 0.72}]
 rect m5 53.2 0.4 54.0 [expr {$extra_y + $plate(extra) + 1.5}]
 rect via4 53.3 [expr {$extra_y + $plate(extra) + 0.7}] 53.9 [expr {$extra_y + $plate(extra) + 1.3}]
@@ -398,8 +493,8 @@ rect m4 $rail_vss -7.4 [expr {$rail_vss + $rail}] 15.4
 # Ports
 # ----------------------------------------------------------------------------
 pin gin     m6 $input_x $input_y 1
-pin src     m4 53.6 2.5 2
-pin drain   m3 60.0 [expr {($bus_lo + $bus_hi) / 2.0}] 3
+pin src     m6 52.0 [band_mid $row_a lower] 2
+pin drain   m6 52.0 [band_mid $row_b upper] 3
 pin lna_out m4 86.0 $out_y 4
 pin ibias   m2 -1.0 [expr {$row_b + 1.875}] 5
 pin pchg    m2 [expr {$switch_x - 1.8}] $pchg_y 6
