@@ -32,7 +32,7 @@ def main():
         raise MeasureError(f"{source} does not exist")
 
     corner = spice.Corner()
-    print(netlist.simulation_view(corner, merged=netlist.DRAWN))
+    print(netlist.simulation_view(corner, merged=netlist.present(corner.netlist.read_text(), netlist.DRAWN)))
     log = spice.run(corner.folder, name, deck(corner, source))
     for line in log.splitlines():
         found = FIGURE.match(line)

@@ -6,8 +6,8 @@
 * ----------------------------------------------------------------------------
 * Enable buffer
 * ----------------------------------------------------------------------------
-XMI1 enb  en   vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter, drives four gates
-XMI2 enb  en   vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width for a mid-supply threshold
+XMI1 enb  en   vss vss sg13_lv_nmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ drives XMH1's 36 um2 gate besides four small ones
+XMI2 enb  en   vdd vdd sg13_lv_pmos w=2u   l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ twice the NMOS width for a mid-supply threshold
 XMI3 en_i enb  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
 XMI4 en_i enb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
 
@@ -15,8 +15,8 @@ XMI4 en_i enb  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps
 * Beta multiplier, 10 uA a branch near weak inversion
 * ----------------------------------------------------------------------------
 * mirror pair
-XMP1 vcn  vgp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.72p as=3.06p pd=24.6u ps=27.7u   $ 1 um fingers like every copy of vgp
-XMP2 vgp  vgp  vdd vdd sg13_lv_pmos w=16u l=2u ng=16 ad=2.72p as=3.06p pd=24.6u ps=27.7u   $ diode of the mirror pair
+XMP1 vcn  vgp  vddp vdd sg13_lv_pmos w=32u l=1u ng=32 ad=5.44p as=5.78p pd=49.2u ps=52.3u   $ 1 um fingers like every copy of vgp
+XMP2 vgp  vgp  vddp vdd sg13_lv_pmos w=32u l=1u ng=32 ad=5.44p as=5.78p pd=49.2u ps=52.3u   $ diode of the mirror pair
 
 * unit device and its four-fold partner
 XMN1  vgn vgn  vss  vss sg13_lv_nmos w=25u l=1u ng=2 ad=4.25p as=8.5p pd=27.6u ps=55.2u   $ W/L of 25 keeps 10 uA near weak inversion
@@ -42,18 +42,28 @@ XR3  ncas nfoot vss rppd w=0.5u l=160u b=0   $ 83 kohm, about 2.8 uA at 0.23 V
 * would otherwise leak 2.5 uA at ff_hot.
 XMF1 nfoot en_i vss vss sg13_lv_nmos w=10u l=0.13u ad=3.4p as=3.4p pd=20.7u ps=20.7u   $ wide, so its on-resistance is small against XR1
 
+* The vgp devices sit on a rail of their own, opened in power-down, because
+* at 1 um length they leak about 2.5 uA at ff_hot with vgp at the supply.
+* All of them share the header, so its drop leaves the mirror ratios alone.
+XMH1 vddp enb  vdd vdd sg13_lv_pmos w=120u l=0.3u ng=12 ad=20.4p as=23.8p pd=124u ps=145u   $ about 12 mV at 150 uA, long against its own leakage
+XW9  vddp vss cparasitic c=10f
+
 XW1  vgn  vss cparasitic c=5f
 XW2  vgp  vss cparasitic c=10f
 XW3  nsrc vss cparasitic c=3f
 XW8  vcn  vss cparasitic c=3f
 
 * ----------------------------------------------------------------------------
-* Output mirror, ten times the branch current
+* Output mirror, 9.4 times the branch current
 * ----------------------------------------------------------------------------
-* The LNA's cascoded replica holds ibias near 0.87 V, so the vgp devices are
-* twice the first cut's width to keep this mirror out of triode between 90%
-* and 100% of a 1.08 V supply.
-XMP3 ibias vgp vdd vdd sg13_lv_pmos w=160u l=2u ng=160 ad=27.2p as=27.4p pd=246u ps=248u   $ 160 fingers of XMP2's 1 um for a ratio of 10
+* The LNA's cascoded replica holds ibias near 0.83 to 0.87 V, which leaves
+* this mirror 0.15 to 0.25 V between 90% and 100% of a 1.08 V supply. The
+* vgp devices are drawn at 1 um length and four times the first cut's width,
+* so they sit nearer weak inversion with the gate area of the 2 um cut, and
+* the output current climbs less than 5% over the last tenth of a slow ramp
+* even at ss, 85 C and fast resistors. The ratio of 9.4 centres the output
+* current, which spans about 77 to 125 uA over the corner combinations.
+XMP3 ibias vgp vddp vdd sg13_lv_pmos w=300u l=1u ng=300 ad=51p as=51.3p pd=461u ps=465u   $ 300 fingers of XMP2's 1 um for a ratio of 9.4
 XW4  ibias vss cparasitic c=10f
 
 * ----------------------------------------------------------------------------
@@ -91,7 +101,7 @@ XMD2 vgp en_i vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.
 * both, and the injection stops on A.
 
 * detector A
-XMP4A deta  vgp  vdd   vdd sg13_lv_pmos w=2u    l=2u ng=2 ad=0.17p as=0.34p pd=1.34u ps=2.68u   $ eighth copy of the vgp branch
+XMP4A deta  vgp  vddp  vdd sg13_lv_pmos w=4u    l=1u ng=4 ad=0.34p as=0.51p pd=2.68u ps=4.02u   $ eighth copy of the vgp branch
 XMC4A deta  vcn  ndca  vss sg13_lv_nmos w=1.25u l=1u ad=0.43p as=0.43p pd=3.18u ps=3.18u   $ eighth of XMC2
 XMN3A ndca  vgn  ndeta vss sg13_lv_nmos w=12.5u l=1u ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1, an eighth of the four copies
 XR2A  ndeta vss  vss   rppd w=1u l=290u b=0   $ 75 kohm, 1.25 times eight times XR1
@@ -116,20 +126,37 @@ XMK5 detb_n  detb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1
 XMK6 detb_n  detb   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
 
 * ----------------------------------------------------------------------------
-* Supply sense
+* Supply detector, trips at 0.93 to 1.07 V
 * ----------------------------------------------------------------------------
-* Near 0.65 V on a slow ramp the core already runs at half current while
-* the output mirror still lacks the headroom to drive the LNA replica. A
-* half copy of the unit device drops about 0.6 V across XRV, and a skewed
-* inverter reads vsup, so bias_ok waits for about 0.9 V of supply. While
-* the core current is still low the sense passes too, so bias_ok can pulse
-* high for up to 2 us near 0.65 V on a 20 us ramp before it rises for good.
-XMV1 nsup  vgn   vss  vss sg13_lv_nmos w=12.5u l=1u    ad=4.25p as=4.25p pd=25.7u ps=25.7u   $ half of XMN1, 5 uA
-XMC5 vsup  vcn   nsup vss sg13_lv_nmos w=5u    l=1u    ad=1.7p  as=1.7p  pd=10.7u ps=10.7u   $ half of XMC1
-XRV  vdd   vsup  vss  rppd w=0.5u l=231u b=0   $ 120 kohm, 0.6 V at 5 uA
-XMV2 sup_n vsup  vss  vss sg13_lv_nmos w=2u    l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ strong pull-down skews the threshold low
-XMV3 sup_n vsup  vdd  vdd sg13_lv_pmos w=0.3u  l=0.5u  ad=0.1p  as=0.1p  pd=1.28u ps=1.28u   $ weak, long pull-up
-XW13 vsup  vss   cparasitic c=2f
+* The trip point is the gate voltage of XMV1 plus a PTAT drop, and owes
+* nothing to the reference current. XMV5 reads sup_a against a quarter of
+* XMV1's current, so it wins once XRV3 carries about ln(4) n Vt. XMV5 is one
+* 4 um finger against XMV1's 16 um fingers on purpose: its higher threshold
+* adds an offset that does not grow with temperature. The chain's resistor
+* ratio scales both parts up to the supply. The trip point still follows
+* the NMOS threshold, so it is lowest at tt and fast corners and highest
+* at ss and 85 C with fast resistors.
+XRV1  vdd   sup_h vss   rppd w=0.5u l=2.9u b=0    $ 1.5 kohm, shorted by XMV8 once the supply is good
+XRV2  sup_h sup_a vss   rppd w=0.5u l=226.5u b=0  $ 118 kohm, sets the PTAT part of the trip point
+XRV3  sup_a sup_b vss   rppd w=0.5u l=30.8u b=0   $ 16 kohm, ln(4) n Vt at 3 uA
+XRV4  sup_a sup_f vss   rppd w=0.5u l=769u b=0    $ 400 kohm, scales the gate voltage by 1.33
+XMV1  sup_b sup_b sup_f vss sg13_lv_nmos w=64u l=1u ng=4 ad=10.9p as=16.3p pd=66.7u ps=100u   $ deep weak inversion at 3 uA
+XMV2  sup_m sup_b sup_f vss sg13_lv_nmos w=16u l=1u      ad=5.44p as=5.44p pd=32.7u ps=32.7u   $ quarter of XMV1, one of its fingers
+XMV3  sup_m sup_m vdd   vdd sg13_lv_pmos w=2u  l=2u      ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ unit mirror, long for matching
+XMV4  sup_s sup_m vdd   vdd sg13_lv_pmos w=2u  l=2u      ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ same as XMV3
+XMV5  sup_s sup_a sup_f vss sg13_lv_nmos w=4u  l=1u      ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ sixteenth of XMV1 in a narrow finger
+XMV6  sup_f en_i  vss   vss sg13_lv_nmos w=2u  l=0.13u   ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ footer, opens the chain in power-down
+XMV7  sup_s en_i  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds sup_s high in power-down
+XW13  sup_a vss   cparasitic c=3f
+XW14  sup_s vss   cparasitic c=2f
+
+XMV9  sup_ok sup_s  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMV10 sup_ok sup_s  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+XMV11 sup_n  sup_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMV12 sup_n  sup_ok vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+
+* hysteresis, about 5 mV
+XMV8  vdd sup_n sup_h vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ small against XRV1's 1.5 kohm
 
 * bias_ok = nor(deta_n, detb_n, sup_n)
 XMK3 bias_ok deta_n vss  vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
@@ -142,7 +169,7 @@ XMK10 bias_ok sup_n nok2 vdd sg13_lv_pmos w=1.5u l=0.13u ad=0.51p as=0.51p pd=3.
 * ----------------------------------------------------------------------------
 * Pre-charge timer, about 300 ns from the reference current
 * ----------------------------------------------------------------------------
-XMP5 tmr vgp vdd vdd sg13_lv_pmos w=2u l=2u ng=2 ad=0.17p as=0.34p pd=1.34u ps=2.68u   $ eighth copy, 1.25 uA into XC1
+XMP5 tmr vgp vddp vdd sg13_lv_pmos w=4u l=1u ng=4 ad=0.34p as=0.51p pd=2.68u ps=4.02u   $ eighth copy, 1.25 uA into XC1
 XMN6 tmr enb vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ empties XC1 in power-down
 XC1  tmr vss cap_cmim w=20u l=20u   $ 0.6 pF, 0.6 V in about 300 ns at 1.25 uA
 

@@ -391,12 +391,60 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    brought it to 281 ns. The wider vgp node slows the en-edge start-up from
    about 130 to 150 ns at tt and to 256 ns at ss_cold.
 
-3.10 Early bias_ok on a slow supply ramp (open)
-   On a 20 us supply ramp with en high, bias_ok can pulse high for 0.07 to
-   2 us near 0.57 to 0.71 V before it rises for good at 0.86 to 1.04 V. A pulse
-   longer than the 29 counted periods could raise ready before the supply is
-   up. One attempt, a PMOS-gate copy in the supply sense, did not help and was
-   reverted. The port table now requires en to stay low until vdd is in range.
+3.10 Early bias_ok on a slow supply ramp
+   On a 20 us supply ramp with en high, bias_ok could pulse high for 0.07 to
+   2 us near 0.57 to 0.71 V, because the supply sense compared vdd less a
+   drop of the reference current against an inverter and so passed whenever
+   that current was low. A pulse longer than the 29 counted periods could
+   raise ready before the supply was up. A detector with a bias of its own
+   replaces the sense. Its trip point is the gate voltage of a
+   weak-inversion device plus a drop proportional to temperature, both
+   scaled to the supply by rppd ratios, with about 5 mV of hysteresis, and
+   it is off in power-down. The supply bench at the five corners gave 0.926
+   to 1.039 V on a 20 us ramp, 0.924 to 1.037 V on a 1 ms ramp and 0.910 to
+   1.024 V through a dip to 0.7 V (schematic bias_ref, extracted LNA).
+
+3.11 Trip point of the supply detector (open)
+   The trip point follows the NMOS threshold, so over the 80 corner
+   combinations of the sweep it spans about 0.82 V (ff, -20 C) to 1.07 V
+   (ss, 85 C, fast resistors). At the high end bias_ok rises only 11 mV
+   below the lowest specified supply, and no mismatch sample was run there.
+   A trip point set by device thresholds spreads about 8% either way, so a
+   detector that rises below 1.07 V and falls above 0.9 V at every
+   combination needs a reference of its own, which bias_ref does not have.
+
+3.12 Detector tuned on unequal finger widths
+   The first tuning drew the detector's devices as single fingers of 4, 16
+   and 64 um. Once the fingers were matched, the trip point fell to 0.64 V
+   at tt. The narrow finger's higher threshold is now kept on purpose (XMV5
+   is one 4 um finger against 16 um fingers) and the resistor chain was
+   tuned again.
+
+3.13 Start-up time at ss, 85 C, 1.08 V, fast resistors
+   The sweep of all 80 combinations gave 492 ns on the 20 us supply ramp,
+   against 400 ns. The output current was still 8% low at 90% of the supply,
+   because the output mirror had only 0.16 V across it. Widening the vgp
+   devices by 1.5 times helped by less than 1%. Drawing them at 1 um length
+   and twice the width, with the same gate area, brought that combination to
+   142 ns, and the worst combination is now 188 ns (ss, -20 C, 1.08 V, slow
+   resistors).
+
+3.14 Reference current outside its window at ss, 85 C, 1.32 V
+   The same sweep gave 130.6 uA, above the bench's 70 to 130 uA window, so no
+   start-up figure was printed. An output ratio of 9.4 (300 fingers)
+   centres the current at 78 to 125 uA over the combinations, and the LNA
+   draws 3.10 to 4.28 mA at the five corners.
+
+3.15 Power-down leakage of the 1 um vgp devices
+   At 1 um length the vgp devices raised the macro's power-down current at
+   ff_hot from 1.77 to 4.26 uA. A PMOS header on a rail of their own, shared
+   by every vgp device so that the mirror ratios are unchanged, brought it to
+   2.70 uA at 0.13 um length and 2.31 uA at 0.3 um. A 0.5 um header gave no
+   further gain.
+
+3.16 Time step too small on the 1 ms ramp
+   At ss, 85 C with fast resistors the supply bench's transient stopped at
+   the detector's trip point. The bench uses gear integration.
 
 4. Benches
 ----------
@@ -421,7 +469,48 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    merged MOS lines lacked pre_layout=0 (so the span sat 40 MHz low), and with
    both mended the AC sweep of one corner had not finished after 5 CPU minutes
    against 50 s with signoff's extraction. The benches use signoff's own
-   extraction, and CI pays for the extra devices.
+   extraction, and the benches without the RF mode merge the fingers in the
+   copy they simulate (note 4.4).
+
+4.4 Finger devices in the wake transient
+   The wake cases took 1,180 to 1,410 CPU s a corner with the cores
+   extracted, against a budget of 600 s. measure/netlist.py now writes every
+   group of fingers that share all four nets, w and l as one device with m
+   and the mean junction areas of its fingers, keeping apart any finger
+   whose junctions the kit computes itself. lna_core goes from 155 MOS to 5
+   and resonator_core from 50 to 15. The wake, iip3, startup and powerdown
+   benches simulate that copy. Against the unmerged runs of commit f5022c1,
+   the wake figures at tt and ss_cold moved by at most 0.004 ns and 0.01 dB
+   (settled 153.047 against 153.046 ns at tt, 368.815 against 368.819 ns at
+   ss_cold, tone gain 6.299 and 5.698 dB in both), and the wake case took
+   654 to 696 CPU s with the machine fully loaded. The tune bench
+   keeps the MOSCAP fingers apart for the RF mode and merges only the LNA.
+
+4.5 Wake transient above its budget
+   Four further attempts did not bring a wake case under 600 CPU s without
+   moving its figures. reltol 2e-3 in place of 1e-3 cut the rejected time
+   points from 26% to 1% and the CPU to 537 to 586 s, but moved the settling
+   time at ss_cold by 17.8 ns and the tone gain by 0.18 dB, so it was
+   dropped. A step of a twentieth of the carrier period (700 to 749 s),
+   the KLU solver (no gain) and looser abstol and vntol (770 s at ss_cold)
+   gave nothing. What is left is the DAC's 143 and bias_ref's devices, about
+   90% of the PSP instances, which every time step evaluates. The CPU time
+   of one run also varies by about 30% with the load on the machine
+   (653 to 922 s for the same tt case). The measured figures of the sign-off
+   run are in README section 7.
+
+4.6 Operating points of the code sweep
+   Every AC analysis of the code sweep solves its own operating point, and
+   with bias_ref in the circuit each one went through dynamic gmin stepping,
+   about 500 Newton iterations, which cost twice the AC sweep. The sweeps now
+   solve one operating point first and give every node to the sweep as a
+   .nodeset. At tt the tune bench then took 39 CPU s against 186 s, with
+   every printed figure unchanged. KLU, which took a third off the AC
+   factoring, cannot apply a .nodeset and stays only in the model's
+   resonator block run. The sweep of every code steps 8 MHz from 1.96 to
+   2.96 GHz, which moved no centre by more than 0.03 MHz against the 2 MHz
+   grid, and the three tuned codes are swept again on the 2 MHz grid from
+   1.8 to 3.2 GHz for rejection and match.
 
 5. Crossings
 ------------

@@ -124,6 +124,12 @@ def rf_mode(text, cell):
     return "\n".join(out) + "\n", count
 
 
+def present(text, cells):
+    """The named cells that the netlist defines."""
+    defined = {line.split()[1] for inside, line in subcircuits(text) if line.split()[:1] == [".subckt"]}
+    return tuple(cell for cell in cells if cell in defined)
+
+
 def devices(text, cell):
     """Number of simulated MOS devices in one subcircuit."""
     return sum(1 for inside, line in subcircuits(text) if inside == cell and _mos(line) is not None)

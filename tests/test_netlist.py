@@ -76,3 +76,7 @@ def test_rf_mode_refuses_a_cell_with_no_mos_or_one_already_set():
     text, _ = netlist.rf_mode(CORE, "core")
     with pytest.raises(MeasureError):
         netlist.rf_mode(text, "core")
+
+
+def test_present_lists_only_defined_cells():
+    assert netlist.present(CORE, ("other", "absent", "core")) == ("other", "core")

@@ -98,17 +98,28 @@ def tuned_codes(centres):
     return [rf.nearest_code(centres, target) for target in TARGETS]
 
 
+def tuned_bands(folder, codes):
+    """The tuned codes' passbands on the bench's wide grid, one plot a code in rising order."""
+    path = folder / "wide.raw"
+    unique = sorted(set(codes))
+    plots = rawfile.read(path)
+    if len(plots) != len(unique):
+        raise MeasureError(f"{path}: expected {len(unique)} plots, found {len(plots)}")
+    return {code: macro.analyse(plot) for code, plot in zip(unique, plots)}
+
+
 def code_label(code, bands):
     return f"code {code}, {bands[code]['centre_hz'] / 1e9:.3f} GHz"
 
 
 def passbands(source, out):
     folder = source.bench("tune", "tt")
-    bands, centres = sweep(folder)
+    _, centres = sweep(folder)
+    bands = tuned_bands(folder, tuned_codes(centres))
 
     figure, axes = plt.subplots(figsize=(WIDTH_IN, 3.6))
     axes.axvspan(*BAND_GHZ, **BAND_SHADE, label="2.36 to 2.50 GHz")
-    for code in tuned_codes(centres):
+    for code in sorted(bands):
         axes.plot(bands[code]["freq"] / 1e9, bands[code]["gain"], label=code_label(code, bands))
     axes.set(xlabel="Frequency (GHz)", ylabel="|S21| (dB)", xlim=(1.8, 3.2), ylim=(-20, 10),
              title="Tuned passbands of the front end, tt")
@@ -138,8 +149,9 @@ def tuning(source, out):
 
 def match_noise(source, out):
     folder = source.bench("tune", "tt")
-    bands, centres = sweep(folder)
+    _, centres = sweep(folder)
     codes = tuned_codes(centres)
+    bands = tuned_bands(folder, codes)
 
     # The bench writes one band noise plot for each tuned code, in the order of TARGETS.
     noise = rawfile.read(folder / "noise_band.raw")
@@ -340,7 +352,8 @@ def model(source, out):
 def missing(source, band_source):
     """Every input file of the plots that is not there, so that nothing is drawn from a part of a run."""
     wanted = [(source, "tune", corner, name) for corner in CORNERS for name in ("sweep.raw", "cells.spice")]
-    wanted += [(band_source, "tune", "tt", name) for name in ("sweep.raw", "noise_band.raw", "cells.spice")]
+    wanted += [(source, "tune", "tt", "wide.raw")]
+    wanted += [(band_source, "tune", "tt", name) for name in ("sweep.raw", "wide.raw", "noise_band.raw", "cells.spice")]
     wanted += [(source, "wake", corner, name) for corner in CORNERS
                for name in ("command.log", "sweep.raw", "enable.sp", "enable.raw", "cells.spice")]
     wanted += [(source, "model", MODEL_CORNER, name) for name in ("model.csv", "model_curves.csv", "cells.spice")]
