@@ -7,19 +7,19 @@ Resonator passband at the middle tuning code
 * ----------------------------------------------------------------------------
 * Tune and level feeds
 * ----------------------------------------------------------------------------
-* Code 16 takes node 30 of the 48-unit string. The levels sit on nodes 7, 10,
-* 13, 16 and 19, and each source resistance is about that of its DAC tap.
-Vtune  tune_s  0  {30 / 48 * vdd}
+* Code 16 takes node 29 of the 48-unit string. The levels sit on nodes 3, 8,
+* 13, 18 and 23, and each source resistance is about that of its DAC tap.
+Vtune  tune_s  0  {29 / 48 * vdd}
 Rtune  tune_s  vtune  2k
-Vlev1  lev1_s  0  {7 / 48 * vdd}
+Vlev1  lev1_s  0  {3 / 48 * vdd}
 Rlev1  lev1_s  vlev1  1k
-Vlev2  lev2_s  0  {10 / 48 * vdd}
+Vlev2  lev2_s  0  {8 / 48 * vdd}
 Rlev2  lev2_s  vlev2  1k
 Vlev3  lev3_s  0  {13 / 48 * vdd}
 Rlev3  lev3_s  vlev3  1k
-Vlev4  lev4_s  0  {16 / 48 * vdd}
+Vlev4  lev4_s  0  {18 / 48 * vdd}
 Rlev4  lev4_s  vlev4  1k
-Vlev5  lev5_s  0  {19 / 48 * vdd}
+Vlev5  lev5_s  0  {23 / 48 * vdd}
 Rlev5  lev5_s  vlev5  1k
 
 * ----------------------------------------------------------------------------

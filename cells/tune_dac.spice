@@ -22,33 +22,34 @@ XMH     top     en_b    vdd     vdd  sg13_lv_pmos w=24u l=0.13u ng=4 ad=5.46p as
 
 * string
 * Code 0 takes node 12 and code k takes node 13+k of 48 equal units, so vtune
-* spans about 0.25 to 0.90 of vdd. The levels sit on nodes 7, 10, 13, 16 and 19,
-* 73 mV apart at 1.2 V. The double step from code 0 to 1 reaches the band only
-* at ff, where the banks are already near their depletion floor.
+* spans about 0.25 to 0.90 of vdd. The levels sit on nodes 3, 8, 13, 18 and 23,
+* 125 mV apart at 1.2 V, so the summed C-V curve of the sub-banks spreads over
+* more codes. The double step from code 0 to 1 reaches the band only at the fast
+* corners, where code 1 lies above 2.50 GHz or within a few MHz under it.
 XR1     vss     s1      vss  rppd w=3u l=0.7u b=0   $ 84 ohm unit, 4.0 kohm in all
 XR2     s1      s2      vss  rppd w=3u l=0.7u b=0
-XR3     s2      s3      vss  rppd w=3u l=0.7u b=0
-XR4     s3      s4      vss  rppd w=3u l=0.7u b=0
+XR3     s2      vlev1   vss  rppd w=3u l=0.7u b=0
+XR4     vlev1   s4      vss  rppd w=3u l=0.7u b=0
 XR5     s4      s5      vss  rppd w=3u l=0.7u b=0
 XR6     s5      s6      vss  rppd w=3u l=0.7u b=0
-XR7     s6      vlev1   vss  rppd w=3u l=0.7u b=0
-XR8     vlev1   s8      vss  rppd w=3u l=0.7u b=0
-XR9     s8      s9      vss  rppd w=3u l=0.7u b=0
-XR10    s9      vlev2   vss  rppd w=3u l=0.7u b=0
-XR11    vlev2   s11     vss  rppd w=3u l=0.7u b=0
+XR7     s6      s7      vss  rppd w=3u l=0.7u b=0
+XR8     s7      vlev2   vss  rppd w=3u l=0.7u b=0
+XR9     vlev2   s9      vss  rppd w=3u l=0.7u b=0
+XR10    s9      s10     vss  rppd w=3u l=0.7u b=0
+XR11    s10     s11     vss  rppd w=3u l=0.7u b=0
 XR12    s11     s12     vss  rppd w=3u l=0.7u b=0
 XR13    s12     vlev3   vss  rppd w=3u l=0.7u b=0
 XR14    vlev3   s14     vss  rppd w=3u l=0.7u b=0
 XR15    s14     s15     vss  rppd w=3u l=0.7u b=0
-XR16    s15     vlev4   vss  rppd w=3u l=0.7u b=0
-XR17    vlev4   s17     vss  rppd w=3u l=0.7u b=0
-XR18    s17     s18     vss  rppd w=3u l=0.7u b=0
-XR19    s18     vlev5   vss  rppd w=3u l=0.7u b=0
-XR20    vlev5   s20     vss  rppd w=3u l=0.7u b=0
+XR16    s15     s16     vss  rppd w=3u l=0.7u b=0
+XR17    s16     s17     vss  rppd w=3u l=0.7u b=0
+XR18    s17     vlev4   vss  rppd w=3u l=0.7u b=0
+XR19    vlev4   s19     vss  rppd w=3u l=0.7u b=0
+XR20    s19     s20     vss  rppd w=3u l=0.7u b=0
 XR21    s20     s21     vss  rppd w=3u l=0.7u b=0
 XR22    s21     s22     vss  rppd w=3u l=0.7u b=0
-XR23    s22     s23     vss  rppd w=3u l=0.7u b=0
-XR24    s23     s24     vss  rppd w=3u l=0.7u b=0
+XR23    s22     vlev5   vss  rppd w=3u l=0.7u b=0
+XR24    vlev5   s24     vss  rppd w=3u l=0.7u b=0
 XR25    s24     s25     vss  rppd w=3u l=0.7u b=0
 XR26    s25     s26     vss  rppd w=3u l=0.7u b=0
 XR27    s26     s27     vss  rppd w=3u l=0.7u b=0
@@ -83,22 +84,22 @@ XMN0_0H s14     tune0   t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=
 XMP0_0H s14     tune0_b t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_1L s15     tune0_b t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XMP0_1L s15     tune0   t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_1H vlev4   tune0   t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_1H vlev4   tune0_b t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_1H s16     tune0   t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_1H s16     tune0_b t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_2L s17     tune0_b t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XMP0_2L s17     tune0   t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_2H s18     tune0   t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_2H s18     tune0_b t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_3L vlev5   tune0_b t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_3L vlev5   tune0   t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_2H vlev4   tune0   t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_2H vlev4   tune0_b t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_3L s19     tune0_b t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_3L s19     tune0   t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_3H s20     tune0   t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XMP0_3H s20     tune0_b t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_4L s21     tune0_b t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XMP0_4L s21     tune0   t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_4H s22     tune0   t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XMP0_4H s22     tune0_b t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_5L s23     tune0_b t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_5L s23     tune0   t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
+XMN0_5L vlev5   tune0_b t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
+XMP0_5L vlev5   tune0   t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_5H s24     tune0   t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
 XMP0_5H s24     tune0_b t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
 XMN0_6L s25     tune0_b t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u

@@ -5,12 +5,12 @@
 # ----------------------------------------------------------------------------
 # Device sizes (um)
 # ----------------------------------------------------------------------------
-set moscap_w      {14 11.5 10 10 11}
-set moscap_l      0.35
+set moscap_w      {23.2 13.9 14.55 14.45 24.45}
+set moscap_l      0.25
 set moscap_nf     5
 set tap_cap       11.85
-set cross_cap     8.7
-set node_cap      4.3
+set cross_cap     8.45
+set node_cap      2
 set level_cap     18.2
 set stub_cap      51.5
 set stub_count    4
