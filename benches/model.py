@@ -261,20 +261,22 @@ def resonator_parameters(swept, once, biases, levels):
     for level in range(1, LEVELS + 1):
         channel = np.array([-(capacitance(a[f"vlev{level}"]) + capacitance(b[f"vlev{level}"])) / 2 for a, b in swept])
         laws.append(fit.fit_channel(biases - levels[level - 1], channel))
-        for key in ("overlap", "oxide", "threshold", "slope"):
+        for key in ("overlap", "oxide", "threshold", "slope", "incline"):
             p[f"bank_{level}_{key}"] = laws[-1][key]
     channels = sum(fit.channel_capacitance(biases - voltage, law["overlap"], law["oxide"], law["threshold"],
-                                           law["slope"]) for voltage, law in zip(levels, laws))
-    depleted = sum(fit.depleted_capacitance(biases - voltage, law["oxide"], law["threshold"], law["slope"])
-                   for voltage, law in zip(levels, laws))
+                                           law["slope"], law["incline"]) for voltage, law in zip(levels, laws))
+    shares = [fit.depleted_capacitance(biases - voltage, law["oxide"], law["threshold"], law["slope"])
+              for voltage, law in zip(levels, laws)]
 
-    # Fixed capacitance of each node and the shared depletion share
+    # Fixed capacitance of each node and each sub-bank's depletion share
     count = len(biases)
     first = np.concatenate([np.ones(count), np.zeros(count)])
     ground = np.concatenate([[-capacitance(a["vss"]) for a in node_a], [-capacitance(b["vss"]) for b in node_b]])
-    (fixed_a, fixed_b, ratio), ground_error = fit.fit_linear([first, 1 - first, np.tile(depleted, 2)], ground,
-                                                             "node ground capacitance")
-    p.update(node_a_fixed_capacitance=fixed_a, node_b_fixed_capacitance=fixed_b, depletion_ratio=ratio)
+    (fixed_a, fixed_b, *ratios), ground_error = fit.fit_linear(
+        [first, 1 - first] + [np.tile(share, 2) for share in shares], ground, "node ground capacitance")
+    p.update(node_a_fixed_capacitance=fixed_a, node_b_fixed_capacitance=fixed_b)
+    p.update({f"bank_{level}_depletion": float(ratio) for level, ratio in enumerate(ratios, 1)})
+    depleted = sum(ratio * share for ratio, share in zip(ratios, shares))
 
     # Loss of each node against its summed channel capacitance
     loss = np.concatenate([[a["node_a"].real for a in node_a], [b["node_b"].real for b in node_b]])
@@ -284,8 +286,8 @@ def resonator_parameters(swept, once, biases, levels):
     # Whole node capacitance given back by the laws, taps included
     total_a = np.array([capacitance(a["node_a"]) for a in node_a])
     total_b = np.array([capacitance(b["node_b"]) for b in node_b])
-    law_a = channels + ratio * depleted + fixed_a + p["input_tap_capacitance"]
-    law_b = channels + ratio * depleted + fixed_b + p["output_tap_capacitance"]
+    law_a = channels + depleted + fixed_a + p["input_tap_capacitance"]
+    law_b = channels + depleted + fixed_b + p["output_tap_capacitance"]
     return p, dict(channel_ff=1e15 * max(law["error"] for law in laws), ground_ff=1e15 * ground_error,
                    node_pct=100 * max(np.max(np.abs(law_a / total_a - 1)), np.max(np.abs(law_b / total_b - 1))),
                    asymmetry_pct=100 * np.max(np.abs(total_b / total_a - 1)))

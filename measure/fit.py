@@ -71,10 +71,15 @@ def softplus(overdrive, threshold, slope):
     return np.logaddexp(0.0, (np.asarray(overdrive, dtype=float) - threshold) / slope)
 
 
-def channel_capacitance(overdrive, overlap, oxide, threshold, slope):
-    """Gate to channel capacitance: overlap, plus oxide as the inversion charge builds."""
+def channel_capacitance(overdrive, overlap, oxide, threshold, slope, incline=0.0):
+    """Gate to channel capacitance: overlap, plus oxide as the inversion charge builds.
+
+    In the RF mode the capacitance at 2.43 GHz keeps rising in strong inversion,
+    as the channel resistance falls, so incline adds a term in F/V that grows
+    with the overdrive past the threshold.
+    """
     charge = softplus(overdrive, threshold, slope)
-    return overlap + oxide * charge / (1 + charge)
+    return overlap + oxide * charge / (1 + charge) + incline * slope * charge
 
 
 def depleted_capacitance(overdrive, oxide, threshold, slope):
@@ -93,19 +98,19 @@ def fit_channel(overdrive, capacitance):
         raise MeasureError("fit_channel: the capacitance does not rise by a fifth over the sweep, "
                            "so no threshold can be found")
     middle = overdrive[np.argmin(np.abs(capacitance - 0.5 * (low + high)))]
-    scale = np.array([high, high, 1.0, 1.0])
-    start = np.array([low, 1.1 * (high - low), middle, 0.04]) / scale
+    scale = np.array([high, high, 1.0, 1.0, high])
+    start = np.array([low, 1.1 * (high - low), middle, 0.04, 0.0]) / scale
 
     def error(values):
         return (channel_capacitance(overdrive, *(values * scale)) - capacitance) / high
 
-    lower = np.array([0, 0, overdrive[0] - 1, 1e-3]) / scale
-    upper = np.array([high, 3 * high, overdrive[-1] + 1, 0.5]) / scale
+    lower = np.array([0, 0, overdrive[0] - 1, 1e-3, 0]) / scale
+    upper = np.array([high, 3 * high, overdrive[-1] + 1, 0.5, high]) / scale
     result = least_squares(error, start, bounds=(lower, upper), max_nfev=EVALUATIONS, x_scale="jac")
-    overlap, oxide, threshold, slope = result.x * scale
-    residual = channel_capacitance(overdrive, overlap, oxide, threshold, slope) - capacitance
+    overlap, oxide, threshold, slope, incline = result.x * scale
+    residual = channel_capacitance(overdrive, overlap, oxide, threshold, slope, incline) - capacitance
     return dict(overlap=float(overlap), oxide=float(oxide), threshold=float(threshold), slope=float(slope),
-                error=float(np.max(np.abs(residual))))
+                incline=float(incline), error=float(np.max(np.abs(residual))))
 
 
 def fit_linear(columns, values, what):

@@ -69,7 +69,6 @@ module preselector(rf_in, rf_out, vss);
     parameter real bleed_resistance         = 9.7e3    from (0:inf);
     parameter real node_a_fixed_capacitance = 45e-15   from [0:inf);
     parameter real node_b_fixed_capacitance = 45e-15   from [0:inf);
-    parameter real depletion_ratio          = 0.095    from [0:1];
     parameter real node_loss_floor          = 0        from [0:inf);
     parameter real node_loss_slope          = 3.4e7    from [0:inf);
     parameter real level_1_capacitance      = 1.05e-12 from (0:inf);
@@ -83,27 +82,38 @@ module preselector(rf_in, rf_out, vss);
     // ------------------------------------------------------------------------
     // Each sub-bank's channel capacitance runs from its overlap value to
     // overlap plus oxide as its gate overdrive rises past the threshold, with
-    // the slope voltage setting the width of the rise.
+    // the slope voltage setting the width of the rise. In strong inversion it
+    // keeps rising by the incline, in F/V, as the channel resistance falls.
     parameter real bank_1_overlap   = 14.3e-15 from [0:inf);
     parameter real bank_1_oxide     = 47.4e-15 from [0:inf);
     parameter real bank_1_threshold = 0.348    from (-inf:inf);
     parameter real bank_1_slope     = 0.0447   from (0:inf);
+    parameter real bank_1_incline   = 0.0      from [0:inf);
+    parameter real bank_1_depletion = 0.095    from [0:1];
     parameter real bank_2_overlap   = 12.4e-15 from [0:inf);
     parameter real bank_2_oxide     = 38.2e-15 from [0:inf);
     parameter real bank_2_threshold = 0.360    from (-inf:inf);
     parameter real bank_2_slope     = 0.0426   from (0:inf);
+    parameter real bank_2_incline   = 0.0      from [0:inf);
+    parameter real bank_2_depletion = 0.095    from [0:1];
     parameter real bank_3_overlap   = 10.9e-15 from [0:inf);
     parameter real bank_3_oxide     = 32.9e-15 from [0:inf);
     parameter real bank_3_threshold = 0.370    from (-inf:inf);
     parameter real bank_3_slope     = 0.0411   from (0:inf);
+    parameter real bank_3_incline   = 0.0      from [0:inf);
+    parameter real bank_3_depletion = 0.095    from [0:1];
     parameter real bank_4_overlap   = 10.9e-15 from [0:inf);
     parameter real bank_4_oxide     = 32.5e-15 from [0:inf);
     parameter real bank_4_threshold = 0.377    from (-inf:inf);
     parameter real bank_4_slope     = 0.0399   from (0:inf);
+    parameter real bank_4_incline   = 0.0      from [0:inf);
+    parameter real bank_4_depletion = 0.095    from [0:1];
     parameter real bank_5_overlap   = 11.6e-15 from [0:inf);
     parameter real bank_5_oxide     = 35.3e-15 from [0:inf);
     parameter real bank_5_threshold = 0.382    from (-inf:inf);
     parameter real bank_5_slope     = 0.0388   from (0:inf);
+    parameter real bank_5_incline   = 0.0      from [0:inf);
+    parameter real bank_5_depletion = 0.095    from [0:1];
 
     real tap, vtune;
     real level_voltage_1, level_voltage_2, level_voltage_3, level_voltage_4, level_voltage_5;
@@ -126,11 +136,11 @@ module preselector(rf_in, rf_out, vss);
     endfunction
 
     analog function real channel_capacitance;
-        input overdrive, overlap, oxide, threshold, slope;
-        real overdrive, overlap, oxide, threshold, slope, charge;
+        input overdrive, overlap, oxide, threshold, slope, incline;
+        real overdrive, overlap, oxide, threshold, slope, incline, charge;
         begin
             charge = softplus(overdrive, threshold, slope);
-            channel_capacitance = overlap + oxide * charge / (1 + charge);
+            channel_capacitance = overlap + oxide * charge / (1 + charge) + incline * slope * charge;
         end
     endfunction
 
@@ -173,23 +183,28 @@ module preselector(rf_in, rf_out, vss);
         // C-V law of the sub-banks
         // --------------------------------------------------------------------
         channel_1 = channel_capacitance(vtune - level_voltage_1, bank_1_overlap, bank_1_oxide,
-                                        bank_1_threshold, bank_1_slope);
+                                        bank_1_threshold, bank_1_slope, bank_1_incline);
         channel_2 = channel_capacitance(vtune - level_voltage_2, bank_2_overlap, bank_2_oxide,
-                                        bank_2_threshold, bank_2_slope);
+                                        bank_2_threshold, bank_2_slope, bank_2_incline);
         channel_3 = channel_capacitance(vtune - level_voltage_3, bank_3_overlap, bank_3_oxide,
-                                        bank_3_threshold, bank_3_slope);
+                                        bank_3_threshold, bank_3_slope, bank_3_incline);
         channel_4 = channel_capacitance(vtune - level_voltage_4, bank_4_overlap, bank_4_oxide,
-                                        bank_4_threshold, bank_4_slope);
+                                        bank_4_threshold, bank_4_slope, bank_4_incline);
         channel_5 = channel_capacitance(vtune - level_voltage_5, bank_5_overlap, bank_5_oxide,
-                                        bank_5_threshold, bank_5_slope);
-        depleted = depleted_capacitance(vtune - level_voltage_1, bank_1_oxide, bank_1_threshold, bank_1_slope)
-                 + depleted_capacitance(vtune - level_voltage_2, bank_2_oxide, bank_2_threshold, bank_2_slope)
-                 + depleted_capacitance(vtune - level_voltage_3, bank_3_oxide, bank_3_threshold, bank_3_slope)
-                 + depleted_capacitance(vtune - level_voltage_4, bank_4_oxide, bank_4_threshold, bank_4_slope)
-                 + depleted_capacitance(vtune - level_voltage_5, bank_5_oxide, bank_5_threshold, bank_5_slope);
+                                        bank_5_threshold, bank_5_slope, bank_5_incline);
+        depleted = bank_1_depletion * depleted_capacitance(vtune - level_voltage_1, bank_1_oxide,
+                                                            bank_1_threshold, bank_1_slope)
+                 + bank_2_depletion * depleted_capacitance(vtune - level_voltage_2, bank_2_oxide,
+                                                            bank_2_threshold, bank_2_slope)
+                 + bank_3_depletion * depleted_capacitance(vtune - level_voltage_3, bank_3_oxide,
+                                                            bank_3_threshold, bank_3_slope)
+                 + bank_4_depletion * depleted_capacitance(vtune - level_voltage_4, bank_4_oxide,
+                                                            bank_4_threshold, bank_4_slope)
+                 + bank_5_depletion * depleted_capacitance(vtune - level_voltage_5, bank_5_oxide,
+                                                            bank_5_threshold, bank_5_slope);
         channel_sum = channel_1 + channel_2 + channel_3 + channel_4 + channel_5;
-        node_a_capacitance = node_a_fixed_capacitance + depletion_ratio * depleted;
-        node_b_capacitance = node_b_fixed_capacitance + depletion_ratio * depleted;
+        node_a_capacitance = node_a_fixed_capacitance + depleted;
+        node_b_capacitance = node_b_fixed_capacitance + depleted;
         node_loss = node_loss_floor + node_loss_slope * channel_sum;
 
         // --------------------------------------------------------------------

@@ -84,6 +84,22 @@ def test_channel_fit_recovers_a_known_sub_bank():
     assert law["error"] < 1e-17
 
 
+def test_incline_grows_with_the_overdrive_in_strong_inversion():
+    steep = dict(BANK, incline=8e-15)
+    rise = fit.channel_capacitance(1.2, **steep) - fit.channel_capacitance(0.8, **steep)
+    flat = fit.channel_capacitance(1.2, **BANK) - fit.channel_capacitance(0.8, **BANK)
+    assert rise - flat == pytest.approx(8e-15 * 0.4, rel=0.01)
+    assert fit.channel_capacitance(-2.0, **steep) == pytest.approx(BANK["overlap"], rel=1e-6)
+
+
+def test_channel_fit_recovers_an_incline_and_finds_none_where_there_is_none():
+    steep = dict(BANK, incline=6e-15)
+    law = fit.fit_channel(OVERDRIVE, fit.channel_capacitance(OVERDRIVE, **steep))
+    assert law["incline"] == pytest.approx(6e-15, rel=0.05)
+    assert law["oxide"] == pytest.approx(BANK["oxide"], rel=0.02)
+    assert fit.fit_channel(OVERDRIVE, fit.channel_capacitance(OVERDRIVE, **BANK))["incline"] < 0.1e-15
+
+
 def test_channel_fit_in_either_order_and_shift():
     reversed_law = fit.fit_channel(OVERDRIVE[::-1], fit.channel_capacitance(OVERDRIVE[::-1], **BANK))
     assert reversed_law["threshold"] == pytest.approx(BANK["threshold"], abs=2e-3)
