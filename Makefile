@@ -99,8 +99,12 @@ test: venv
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration runs, even after one fails, so CI prints each verdict.
+# Two runs more than cores, so that the ten wake runs, the longest, share one
+# wave on eight cores instead of leaving two to run after the others.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 2 )))
+
 check: build test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

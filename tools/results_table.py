@@ -165,6 +165,8 @@ def times(run):
 def sweep(values, *tune_runs):
     """Every row's figure at every corner of a sweep, one line a corner, with the tune spans."""
     rows = list(csv.DictReader(open(values)))
+    rows += [row for run in tune_runs for row in csv.DictReader(open(Path(run) / "spec/values.csv"))
+             if not row["row"].endswith("_stretch")]
     names = list(dict.fromkeys(row["row"] for row in rows))
     corners = list(dict.fromkeys(row["where"] for row in rows))
     found = {(row["row"], row["where"]): row["value"] for row in rows}
