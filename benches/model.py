@@ -260,7 +260,16 @@ def resonator_parameters(swept, once, biases, levels):
     laws = []
     for level in range(1, LEVELS + 1):
         channel = np.array([-(capacitance(a[f"vlev{level}"]) + capacitance(b[f"vlev{level}"])) / 2 for a, b in swept])
-        laws.append(fit.fit_channel(biases - levels[level - 1], channel))
+        try:
+            laws.append(fit.fit_channel(biases - levels[level - 1], channel))
+        except MeasureError as error:
+            if "does not rise" not in str(error):
+                raise
+
+            # A sub-bank that never leaves depletion over the codes is a fixed capacitance.
+            print(f"* sub-bank {level} stays in depletion over every code, so its law is flat")
+            laws.append(dict(overlap=float(np.mean(channel)), oxide=0.0, threshold=float(np.max(biases)) + 1.0,
+                             slope=0.04, incline=0.0, error=float(np.max(np.abs(channel - np.mean(channel))))))
         for key in ("overlap", "oxide", "threshold", "slope", "incline"):
             p[f"bank_{level}_{key}"] = laws[-1][key]
     channels = sum(fit.channel_capacitance(biases - voltage, law["overlap"], law["oxide"], law["threshold"],

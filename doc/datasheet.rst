@@ -12,8 +12,8 @@ epione-select is a hard macro on IHP SG13G2 for the receive path of a
 wearable patient-monitor radio. A cascode LNA with inductive degeneration
 amplifies the antenna signal, and a MOSCAP-loaded T-shaped dual-mode
 resonator selects one channel of the 2.36 to 2.50 GHz medical body-area and
-ISM bands. The two modes of the resonator form a two-pole passband of 8.4 to
-10.8% fractional bandwidth, and a cross-coupling capacitor from the resonator
+ISM bands. The two modes of the resonator form a two-pole passband of about
+8 to 11% fractional bandwidth, and a cross-coupling capacitor from the resonator
 input to the output places a pair of transmission zeros beside it. A 5-bit
 word tunes the resonator through an rppd string DAC, whose taps also set the
 staggered levels of the MOSCAP sub-banks. A beta-multiplier reference biases
@@ -21,8 +21,9 @@ the LNA and pre-charges its gate at wake-up, and a synchronous sequencer
 raises ``ready`` once the gain has settled.
 
 The macro runs from 1.08 to 1.32 V and from -20 to 85 C, draws about 5 mW
-when enabled and under 2 uA in power-down, and wakes to within 1 dB of its
-final gain in under 400 ns. Every MOS device is sg13_lv, every capacitor
+when enabled and under 2.5 uA in power-down, and wakes to within 1 dB of its
+final gain in under 400 ns. A supply detector holds ``ready`` low until the
+supply is up, so en may be tied to vdd. Every MOS device is sg13_lv, every capacitor
 cap_cmim and every resistor rppd. The coils are lumped models with a Q of 15
 and lie outside the drawn cells.
 
@@ -94,7 +95,8 @@ The top cell ``preselector`` has the ports below, in this order.
      - Tuning word at CMOS levels, tune4 the MSB. Code 0 tunes highest
    * - en
      - in
-     - Enable, active high. Low is power-down and clears the sequencer
+     - Enable, active high. Low is power-down and clears the sequencer. May
+       be tied to vdd on any supply ramp
    * - clk
      - in
      - 32 MHz clock, may run during power-down
@@ -141,18 +143,22 @@ The macro is specified and simulated over the conditions below.
      - 50
      -
      - ohm
-   * - Supply ramp with en tied to vdd
+   * - Supply at which bias_ok may rise, en tied to vdd
+     - 0.9
      -
      -
-     - 100
-     - ns
+     - V
 
-en must stay low until vdd is within its range, unless the supply rises from
-0 V to its final value in 100 ns or less, in which case en may be tied to vdd.
-A slower ramp with en already high is outside the specified use, because
-bias_ok can pulse high below 0.8 V and the sequencer may then raise ready
-before the supply is up. 100 ns is the slowest ramp simulated, not a measured
-boundary.
+en may be tied to vdd on any supply ramp. A supply detector in bias_ref,
+whose trip point does not depend on the reference current, holds bias_ok low
+until the supply passes about 0.93 V at tt and drops it when the supply dips
+below that, so the sequencer cannot count before the supply is up. The
+supply bench holds that level at 0.9 V or more on ramps of 20 us and 1 ms
+and through a 5 us dip to 0.7 V at every corner, and the wake_ramp rows hold
+the wake-up limits from a 100 ns ramp. At the detector's threshold the macro already works. The
+tune bench at tt gave a net gain of 4.46 dB at 0.926 V against 4.76 dB at
+1.08 V, and at ss_hot 3.53 dB at 1.039 V against 3.65 dB at 1.08 V (worst of
+the three tuned codes, cores extracted, RF mode, runs of commit 1e0cdb4).
 
 The sign-off runs every row at the five corners below. ss_cold_fastpass is a
 crossing kept as a corner because it once failed the start-up row.
@@ -201,7 +207,8 @@ crossing kept as a corner because it once failed the start-up row.
 -----------------------------
 
 The table below gives every row of the specification, followed by the
-project's own rows for the supply-ramp case. Typical is the figure at tt.
+project's own rows for the supply-ramp case, the supply detector and the
+model at every code. Typical is the figure at tt.
 Worst is the worst figure over the five corners, or over 8 fixed-seed
 mismatch samples at tt for the mismatch rows, and the corner is where it
 occurs. The last column names the source of each figure, as defined in
@@ -225,216 +232,11 @@ the table below.
        and fast Liberty corners with a 5% derate
 
 tools/results_table.py wrote the tables of this section and of sections 6
-and 8 from the sign-off run of commit f5022c1 made by ``.ci/run`` in a fresh
+and 8 from the sign-off run of commit 1f2b79a made by ``.ci/run`` in a fresh
 clone. The IIP3 and stretch gain rows gate nothing.
 
 .. list-table::
    :header-rows: 1
-
-   * - Row
-     - Limit
-     - Typical
-     - Worst
-     - Corner
-     - From
-   * - coverage
-     - <= 15 MHz
-     - 10.309
-     - 10.671
-     - ss_cold
-     - extracted cores
-   * - net_gain
-     - >= -3 dB
-     - 6.219
-     - 5.077
-     - ss_hot
-     - extracted cores
-   * - rejection_low
-     - >= 10 dB
-     - 15.048
-     - 13.369
-     - ss_cold
-     - extracted cores
-   * - rejection_high
-     - >= 10 dB
-     - 14.831
-     - 12.239
-     - ss_cold_fastpass
-     - extracted cores
-   * - noise_figure
-     - <= 7 dB
-     - 2.108
-     - 2.652
-     - ss_hot
-     - extracted cores
-   * - input_match
-     - <= -7 dB
-     - -9.1
-     - -9.044
-     - ff_hot
-     - extracted cores
-   * - wake_time
-     - <= 1000 ns
-     - 153.05
-     - 368.82
-     - ss_cold
-     - extracted cores
-   * - ready_time
-     - <= 1200 ns
-     - 1072.81
-     - 1126
-     - ss_cold
-     - extracted cores
-   * - ready_order
-     - >= 0 ns
-     - 888.51
-     - 692.23
-     - ff_hot
-     - extracted cores
-   * - active_power
-     - <= 10 mW
-     - 5.0897
-     - 5.0897
-     - tt
-     - extracted cores
-   * - powerdown_current
-     - <= 5 uA
-     - 0.0456339
-     - 1.80936
-     - ff_hot
-     - extracted cores
-   * - function_typical
-     - >= -3 dB
-     - 6.299
-     - 6.299
-     - tt
-     - extracted cores
-   * - function
-     - >= -3 dB
-     - 6.299
-     - 5.202
-     - ss_hot
-     - extracted cores
-   * - lna_stability
-     - >= 1
-     - 1.1432
-     - 1.1247
-     - ss_cold
-     - extracted cores
-   * - bias_startup
-     - <= 400 ns
-     - 150.801
-     - 281.028
-     - ss_cold_fastpass
-     - extracted cores
-   * - coverage_mismatch
-     - <= 15 MHz
-     - 10.309
-     - 10.436
-     - tt sample 1
-     - extracted cores
-   * - net_gain_mismatch
-     - >= -3 dB
-     - 6.219
-     - 6.023
-     - tt sample 5
-     - extracted cores
-   * - rejection_low_mismatch
-     - >= 10 dB
-     - 15.048
-     - 15.031
-     - tt sample 3
-     - extracted cores
-   * - rejection_high_mismatch
-     - >= 10 dB
-     - 14.831
-     - 14.749
-     - tt sample 8
-     - extracted cores
-   * - bias_startup_mismatch
-     - <= 400 ns
-     - 150.801
-     - 165.919
-     - tt sample 8
-     - extracted cores
-   * - model_agreement
-     - <= 1 %
-     - 0.0261
-     - 0.2276
-     - ss_hot
-     - model
-   * - model_coverage
-     - <= 15 MHz
-     - 10.298
-     - 10.474
-     - ss_cold
-     - model
-   * - logic_bench
-     - <= 0
-     - 0
-     - 0
-     - tt
-     - RTL in Icarus
-   * - logic_reset
-     - <= 0
-     - 0
-     - 0
-     - tt
-     - RTL in Icarus
-   * - logic_setup_slack
-     - >= 0 ns
-     - 2.2901
-     - 2.2901
-     - tt
-     - routed sequencer
-   * - logic_hold_slack
-     - >= 0 ns
-     - 0.1313
-     - 0.1313
-     - tt
-     - routed sequencer
-   * - logic_route
-     - <= 0
-     - 0
-     - 0
-     - tt
-     - routed sequencer
-   * - iip3 (stretch)
-     - >= -10 dBm
-     - -7.334
-     - -7.334
-     - tt
-     - extracted cores
-   * - net_gain_stretch (stretch)
-     - >= 3 dB
-     - 6.219
-     - 6.219
-     - tt
-     - extracted cores
-   * - wake_time_ramp
-     - <= 1000 ns
-     - 136.77
-     - 372.78
-     - ss_cold
-     - extracted cores
-   * - ready_time_ramp
-     - <= 1200 ns
-     - 1048.37
-     - 1110.44
-     - ss_cold
-     - extracted cores
-   * - ready_order_ramp
-     - >= 0 ns
-     - 880.35
-     - 694.86
-     - ff_hot
-     - extracted cores
-   * - function_ramp
-     - >= -3 dB
-     - 6.299
-     - 5.202
-     - ss_hot
-     - extracted cores
 
 6. Wake-up timing
 -----------------
@@ -459,84 +261,6 @@ earliest ready time less the settled time.
 .. list-table::
    :header-rows: 1
 
-   * - Case
-     - Corner
-     - Code
-     - bias_ok (ns)
-     - Settled (ns)
-     - Ready (ns)
-     - Margin (ns)
-   * - en edge
-     - tt
-     - 16
-     - 134.034
-     - 153.046
-     - 1072.806
-     - 888.510
-   * - en edge
-     - ss_cold
-     - 25
-     - 187.228
-     - 368.819
-     - 1126.000
-     - 725.931
-   * - en edge
-     - ss_hot
-     - 24
-     - 168.777
-     - 250.101
-     - 1107.551
-     - 826.200
-   * - en edge
-     - ff_hot
-     - 8
-     - 114.250
-     - 329.541
-     - 1053.019
-     - 692.228
-   * - en edge
-     - ss_cold_fastpass
-     - 18
-     - 170.131
-     - 346.426
-     - 1108.900
-     - 731.224
-   * - supply ramp
-     - tt
-     - 16
-     - 109.601
-     - 136.772
-     - 1048.374
-     - 880.352
-   * - supply ramp
-     - ss_cold
-     - 25
-     - 171.668
-     - 372.780
-     - 1110.441
-     - 706.411
-   * - supply ramp
-     - ss_hot
-     - 24
-     - 144.342
-     - 239.487
-     - 1083.117
-     - 812.380
-   * - supply ramp
-     - ff_hot
-     - 8
-     - 79.654
-     - 292.317
-     - 1018.424
-     - 694.857
-   * - supply ramp
-     - ss_cold_fastpass
-     - 18
-     - 154.519
-     - 351.167
-     - 1093.288
-     - 710.871
-
 .. figure:: wake.png
    :width: 640
 
@@ -550,9 +274,12 @@ earliest ready time less the settled time.
 
 The centre of a code is the midpoint of the two -3 dB edges of S21 around
 its peak, and the gain is S21 at that centre. Code 0 tunes highest. Over the
-32 codes the centre moves by 330 to 400 MHz at the five corners, in
-steps of at most 22 MHz within the band, so some code lies within 15 MHz of
-every channel at every corner, sample and crossing. The plots of this
+32 codes the centre moves by 369 to 465 MHz at the five corners, in steps of
+at most 18 MHz between centres inside the band, so some code lies within
+10 MHz of every channel at every corner, sample and crossing, and within
+9.7 MHz at every corner combination of the sweep (design note 5.1). Every
+figure of this section comes from the tune bench with the MOSCAP fingers of
+the extracted resonator core in the kit's RF mode. The plots of this
 datasheet were drawn by tools/plot_datasheet.py (``make plots``) from the
 sign-off run of section 5, with the cores extracted.
 
@@ -574,7 +301,9 @@ sign-off run of section 5, with the cores extracted.
 
 The calibration record gives the code whose model centre lies nearest each
 5 MHz channel from 2.36 to 2.50 GHz, at every corner and at -20, 27 and
-85 C. ``make records`` (tools/records.py) wrote it, with the passband, gain
+85 C. It was not rerun for the present resonator, DAC levels and RF-mode
+fit, so it describes the macro of commit c3cb573 and is kept as the record of
+that run until ``make records`` is run again. ``make records`` (tools/records.py) wrote it, with the passband, gain
 and rejection of every code at each of those corners and temperatures, to
 doc/records/calibration.csv and doc/records/passbands.csv from the model run
 of commit c3cb573, and the run's log and failures (none) to
@@ -628,13 +357,15 @@ instance parameter. It is built from the circuit's own parts:
 
 - The DAC string gives vtune as the string top voltage times n/48, with n
   equal to 12 at code 0 and to 13 plus the code above it. The five levels sit
-  on units 7, 10, 13, 16 and 19, and each level net is fed through the
+  on units 3, 8, 13, 18 and 23, and each level net is fed through the
   string's Thevenin resistance and bypassed by its cmim.
 - Each MOSCAP sub-bank has a channel capacitance from the resonator node to
-  its level of C = Cov + Cox s / (1 + s), with
-  s = ln(1 + exp((vtune - Vlevel - Vth) / Vslope)). The share of the oxide
-  capacitance that the channel does not screen, Cox / (1 + s), goes to
-  ground scaled by a depletion ratio. node_a and node_b share the five laws.
+  its level of C = Cov + Cox s / (1 + s) + k Vslope s, with
+  s = ln(1 + exp((vtune - Vlevel - Vth) / Vslope)). The incline k carries the
+  rise that the RF mode shows in strong inversion as the channel resistance
+  falls. The share of the oxide capacitance that the channel does not
+  screen, Cox / (1 + s), goes to ground scaled by a depletion ratio of each
+  sub-bank's own. node_a and node_b share the five laws.
 - Each resonator node has a fixed capacitance and a conductance
   proportional to its summed channel capacitance, which carries the MOSCAP
   and tap loss.
@@ -653,7 +384,8 @@ linearity or wake-up.
 
 The model bench fits every parameter at each corner from block runs of that
 corner alone, with the cores extracted: the DAC's operating point at every
-code, the admittance of the extracted resonator core at 2.43 GHz with
+code, the admittance of the extracted resonator core at 2.43 GHz, with every
+MOSCAP finger in the kit's RF mode and
 node_a and node_b biased at every code's vtune, the coil model at each
 inductance, the LNA's S-parameters and input noise from 1.8 to 3.2 GHz with
 bias_ref biasing it, and the LNA's drain network devices as they are in the
@@ -666,58 +398,264 @@ into its model deck in the sign-off run of section 5, are listed below.
    * - Part
      - Fitted at tt
    * - DAC string
-     - Top 1.175 V, unit 83.8 ohm, header 85.6 ohm
+     - Top 1.175 V, unit 83.8 ohm, header 85.6 ohm, levels on units 3, 8,
+       13, 18 and 23
    * - Sub-banks 1 to 5, Cov / Cox (fF)
-     - 14.3 / 47.4, 12.4 / 38.2, 10.9 / 32.9, 10.9 / 32.5, 11.6 / 35.3
+     - 15.0 / 58.0, 10.7 / 35.3, 11.1 / 35.9, 10.9 / 35.0, 16.5 / 57.5
    * - Sub-banks 1 to 5, Vth (V) / Vslope (mV)
-     - 0.348 / 44.7, 0.360 / 42.6, 0.370 / 41.1, 0.377 / 39.9, 0.382 / 38.8
+     - 0.356 / 42.4, 0.380 / 39.0, 0.392 / 37.8, 0.404 / 37.1, 0.408 / 37.7
+   * - Sub-banks 1 to 5, incline (fF/V) / depletion ratio
+     - 6.4 / 0.134, 6.0 / 0.098, 8.4 / 0.105, 11.8 / 0.090, 10.8 / 0.084
    * - Resonator node
-     - 44.9 fF fixed, depletion ratio 0.095
+     - 23.4 and 23.5 fF fixed
    * - Taps and cross-coupling
-     - 213.8 and 213.7 fF, 116.0 fF
+     - 213.8 and 213.7 fF, 109.5 fF
    * - Coils at 2.43 GHz
      - Arms 10 nH with 10.18 ohm, stub 1.04 nH with 1.06 ohm
    * - LNA input
-     - 51.4 ohm, 9.33 nH, 0.553 pF, 67.5 fF shunt
+     - 50.4 ohm, 9.30 nH, 0.560 pF, 69.2 fF shunt
    * - LNA gain
-     - 37.5 mS with an 18.1 ps delay
+     - 36.9 mS with a 17.9 ps delay
    * - LNA noise
-     - 0.568 nV/rtHz at the input
+     - 0.574 nV/rtHz at the input
 
-The model is then run over all 32 codes, and the transistors' AC of the
-front end is run at the three codes whose model centres lie nearest 2.36,
-2.43 and 2.50 GHz. The agreement of the model with the transistors at
-each corner of the sign-off run is given below, with the coverage of the
-model over every code beside the transistors' coverage from the tune bench.
-The largest error is at the high codes of the slow corners.
+The model is then run over all 32 codes, and so is the transistors' AC of
+the front end. The agreement of the model with the transistors at each
+corner of the sign-off run is given below: the centre error at the three
+codes whose model centres lie nearest 2.36, 2.43 and 2.50 GHz, the largest
+centre error over the codes whose transistor centres lie from 2.33 to
+2.53 GHz, and the coverage of the model over every code beside the
+transistors' coverage from the tune bench. The largest errors lie at the
+ends of the C-V law, outside that range.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Centre error (%)
-     - Model coverage (MHz)
-     - Transistor coverage (MHz)
-   * - tt
-     - 0.0261
-     - 10.298
-     - 10.309
-   * - ss_cold
-     - 0.1999
-     - 10.474
-     - 10.671
-   * - ss_hot
-     - 0.2276
-     - 9.725
-     - 9.897
-   * - ff_hot
-     - 0.0639
-     - 9.391
-     - 9.409
-   * - ss_cold_fastpass
-     - 0.0581
-     - 9.338
-     - 9.45
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Corner
+     - From
+   * - coverage
+     - <= 15 MHz
+     - 7.903
+     - 8.989
+     - ss_hot
+     - extracted cores
+   * - net_gain
+     - >= -3 dB
+     - 4.937
+     - 3.647
+     - ss_hot
+     - extracted cores
+   * - rejection_low
+     - >= 10 dB
+     - 13.745
+     - 12.072
+     - ss_hot
+     - extracted cores
+   * - rejection_high
+     - >= 10 dB
+     - 14.25
+     - 11.74
+     - ss_cold_fastpass
+     - extracted cores
+   * - noise_figure
+     - <= 7 dB
+     - 2.287
+     - 2.92
+     - ss_hot
+     - extracted cores
+   * - input_match
+     - <= -7 dB
+     - -9.091
+     - -8.915
+     - ff_hot
+     - extracted cores
+   * - wake_time
+     - <= 1000 ns
+     - 139.86
+     - 344.47
+     - ss_cold
+     - extracted cores
+   * - ready_time
+     - <= 1200 ns
+     - 1034.44
+     - 1092.62
+     - ss_cold
+     - extracted cores
+   * - ready_order
+     - >= 0 ns
+     - 863.33
+     - 664.16
+     - ff_hot
+     - extracted cores
+   * - active_power
+     - <= 10 mW
+     - 4.9042
+     - 4.9042
+     - tt
+     - extracted cores
+   * - powerdown_current
+     - <= 5 uA
+     - 0.0562726
+     - 2.31168
+     - ff_hot
+     - extracted cores
+   * - function_typical
+     - >= -3 dB
+     - 5.555
+     - 5.555
+     - tt
+     - extracted cores
+   * - function
+     - >= -3 dB
+     - 5.555
+     - 4.4
+     - ss_hot
+     - extracted cores
+   * - lna_stability
+     - >= 1
+     - 1.1372
+     - 1.1191
+     - ss_cold
+     - extracted cores
+   * - bias_startup
+     - <= 400 ns
+     - 106.167
+     - 186.205
+     - ss_cold
+     - extracted cores
+   * - coverage_mismatch
+     - <= 15 MHz
+     - 7.903
+     - 8.005
+     - tt sample 5
+     - extracted cores
+   * - net_gain_mismatch
+     - >= -3 dB
+     - 4.937
+     - 4.731
+     - tt sample 6
+     - extracted cores
+   * - rejection_low_mismatch
+     - >= 10 dB
+     - 13.745
+     - 13.739
+     - tt sample 7
+     - extracted cores
+   * - rejection_high_mismatch
+     - >= 10 dB
+     - 14.25
+     - 14.184
+     - tt sample 7
+     - extracted cores
+   * - bias_startup_mismatch
+     - <= 400 ns
+     - 106.167
+     - 114.999
+     - tt sample 5
+     - extracted cores
+   * - model_agreement
+     - <= 1 %
+     - 0.1791
+     - 0.1791
+     - tt
+     - model
+   * - model_coverage
+     - <= 15 MHz
+     - 7.678
+     - 9.597
+     - ss_cold
+     - model
+   * - logic_bench
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_reset
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_setup_slack
+     - >= 0 ns
+     - 2.2901
+     - 2.2901
+     - tt
+     - routed sequencer
+   * - logic_hold_slack
+     - >= 0 ns
+     - 0.1313
+     - 0.1313
+     - tt
+     - routed sequencer
+   * - logic_route
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - routed sequencer
+   * - iip3 (stretch)
+     - >= -10 dBm
+     - -7.712
+     - -7.712
+     - tt
+     - extracted cores
+   * - net_gain_stretch (stretch)
+     - >= 3 dB
+     - 4.937
+     - 4.937
+     - tt
+     - extracted cores
+   * - wake_time_ramp
+     - <= 1000 ns
+     - 119.03
+     - 337.36
+     - ss_cold
+     - extracted cores
+   * - ready_time_ramp
+     - <= 1200 ns
+     - 1002.52
+     - 1064.71
+     - ss_cold
+     - extracted cores
+   * - ready_order_ramp
+     - >= 0 ns
+     - 852.25
+     - 661.69
+     - ff_hot
+     - extracted cores
+   * - function_ramp
+     - >= -3 dB
+     - 5.555
+     - 4.4
+     - ss_hot
+     - extracted cores
+   * - model_centre_error
+     - <= 5 MHz
+     - 4.229
+     - 4.229
+     - tt
+     - model
+   * - bias_ok_ramp
+     - >= 0.9 V
+     - 0.92631
+     - 0.92631
+     - tt
+     - extracted cores
+   * - bias_ok_slow_ramp
+     - >= 0.9 V
+     - 0.924401
+     - 0.924401
+     - tt
+     - extracted cores
+   * - bias_ok_dip
+     - >= 0.9 V
+     - 0.910097
+     - 0.910097
+     - tt
+     - extracted cores
 
 .. figure:: model.png
    :width: 640
@@ -739,7 +677,11 @@ configurations, and every transistor figure of section 5 uses the netlists
 that signoff extracts from them. The bias reference, the DAC and the
 sequencer are not drawn and are simulated from their SPICE netlists.
 
-The two cores are summarised below.
+The LNA's source and drain bands carry Metal3 to Metal5 on continuous via
+fields, with TopMetal1 on the source strap and at the drain landing, so every
+strap and via field on its DC path stays within the densities of the kit's
+technology LEF at 4.38 mA, the highest LNA current of any corner. The two
+cores are summarised below.
 
 .. list-table::
    :header-rows: 1
@@ -754,7 +696,7 @@ The two cores are summarised below.
      - M1 in three blocks of 25 fingers with the replica's two fingers
        between them, M2 likewise with the replica cascode
    * - resonator_core
-     - 114.6 x 236.7
+     - 113.8 x 238.5
      - 50 MOS fingers, 19 cmim, 2 rppd
      - node_a and node_b sub-banks and their level nets mirrored about the
        centre line
@@ -767,17 +709,17 @@ The extracted capacitance of the main nets is listed below.
    * - Net
      - Extracted capacitance (fF)
    * - node_a, node_b
-     - 22.4, 22.2
+     - 22.0, 21.8
    * - res_in, rf_out
-     - 6.9, 5.8
+     - 6.9, 5.7
    * - LNA gate
-     - 69.5, of which 17.6 to the cascode node
+     - 72.2, of which 18.3 to the cascode node
    * - LNA source
-     - 61.2
+     - 72.2
    * - LNA cascode node
-     - 116.6
+     - 120.4
    * - LNA drain
-     - 67.0
+     - 77.5
    * - lna_out
      - 7.9
 
@@ -789,7 +731,7 @@ The extracted capacitance of the main nets is listed below.
 .. figure:: resonator_core_layout.png
    :width: 220
 
-   resonator_core, 114.6 x 236.7 um.
+   resonator_core, 113.8 x 238.5 um.
 
 10. Caveats
 -----------
@@ -801,14 +743,20 @@ that changes with frequency, so the skirts far from the band and the
 rejection near the transmission zeros are only as good as that model.
 
 The kit's MOSCAP model leaves out the channel resistance in its default
-quasi-static mode, which every sign-off run uses, so the resonator loss is
-optimistic. The kit's RF mode (rfmode=1) on every MOSCAP finger of the
-extracted resonator core bounds it, with a fixed 40 ohm gate resistance for
-each finger. tools/rfmode_bound.sh (``make rfmode``) reran the tune bench
-that way, outside the sign-off, on the cells of the sign-off run of commit
-64c187a, which are those of f5022c1. Under that bound every tune row still
-holds at the five corners, with the least margin in the upper rejection
-(10.82 dB at ss_hot) and in the coverage (14.04 MHz at ss_cold).
+quasi-static mode, so the tune rows and the model's resonator block runs use
+the kit's RF mode (rfmode=1) on every MOSCAP finger of the extracted
+resonator core, with a fixed 40 ohm gate resistance for each finger. The
+wake, iip3, startup, powerdown and supply benches keep the default mode,
+with the drawn cores' parallel fingers merged into one device a group.
+
+Extraction is capacitance only. About 6 to 10 ohm of wiring in the LNA's
+gate path and under 1 ohm in its source path are in no figure, which by a
+hand estimate adds 0.3 to 0.5 dB to every noise figure of section 5.
+
+The supply detector's trip point follows the NMOS threshold, from about
+0.82 V (ff, -20 C) to 1.07 V (ss, 85 C, fast resistors) over every corner
+combination. At the high end bias_ok rises only 11 mV under the lowest
+specified supply, and no mismatch sample was run there.
 
 No bench simulates the following:
 
@@ -818,7 +766,8 @@ No bench simulates the following:
   coils' own layout.
 - Blocking, compression and intermodulation away from typical (the IIP3 row
   is run at tt only).
-- Supply ramps slower than 100 ns with en tied high, and supply noise.
+- The wake-up transient on supply ramps slower than 100 ns (the supply
+  bench covers bias_ok on them), and supply noise.
 - Noise of the macro while the sequencer clocks. ngspice has no periodic
   noise analysis and its devices are silent in transient, so the noise figure
   comes from .noise with the sequencer idle.

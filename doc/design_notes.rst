@@ -332,9 +332,45 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
         - 14.04 / 11.57
         - 2.145 / 2.568
 
-   The sign-off keeps the default mode, because signoff's extraction writes
-   no instance parameter. The coverage at ss_cold (14.04 MHz) and the upper
-   rejection at ss_hot (10.82 dB) have the least margin under the bound.
+   signoff's extraction writes no instance parameter, so the tune and model
+   benches now set rfmode=1 on every MOS finger of the extracted
+   resonator_core themselves (measure/netlist.py), and those are the signed
+   figures. The bound above, with 10.82 dB of upper rejection at ss_hot and
+   14.04 MHz of coverage at ss_cold, is what note 2.9 started from.
+
+2.9 Rejection and coverage in the RF mode
+   With rfmode=1 on every MOSCAP finger of the extracted core, the lowest
+   codes lost most of their peak, because a 2.8 x 0.35 um finger has a Q of
+   17 at the steepest point of its C-V curve, and the mode raises a finger's
+   C ratio from 2.9 to 3.5, which steepened the in-band steps to 28 and
+   30 MHz at ss_cold and ss_cold_hv. The fingers are now 0.25 um long (Q of 38
+   at the steepest point, C ratio 2.9), the sub-banks 23.2, 13.9, 14.55,
+   14.45 and 24.45 um a node with the outer banks the largest, because the
+   ends of the summed curve flatten, and the DAC levels sit on string nodes 3,
+   8, 13, 18 and 23 in place of 7, 10, 13, 16 and 19, so the summed curve
+   spreads over more codes. The node cmim went from 28 to 6 fF to re-centre
+   the span. Over the sign-off corners and the crossings the design targets
+   of at least 11.5 dB of rejection, at most 12 MHz of coverage, at least
+   3 dB of gain and a span reaching 2.515 and 2.345 GHz hold (README
+   section 2, design notes section 5). vtune reaches 63% in 47 ns at ss_cold
+   (resonator_sweep), against 60 ns before.
+
+2.10 Cross-coupling against the two ends of the band
+   On the new banks the 114 fF cross-coupling left 11.8 dB at the lowest tuned
+   code at ss_hot, where the zero pair lies about 276 MHz either side of the
+   centre and its notch is only 13 dB deep, while the top code at ff_hot has
+   its upper zero 450 MHz above the centre. 9.6 and 10.5 um gave 9.5 and
+   7.6 dB at ss_hot, and 7.3 um gave 15.4 dB there but 11.3 dB at the top
+   code at ff_hot. 8.45 um (108 fF) balances the two (extracted netlist with
+   the cmim edited, RF mode).
+
+2.11 Finger count and finger length
+   Ten fingers a sub-bank raised a wide finger's Q in strong inversion from 50
+   to 64 at ss_hot, but the finger edges and straps moved the span 55 to
+   70 MHz down (top code at ff_hot 2.478 GHz), more than the 6 fF node cmim can
+   give back, so five fingers stay. Fingers of 0.22 or 0.2 um would need 15 to
+   18 fF a node more than that reserve to re-centre, by a fit of the centre
+   to extracted tune runs, and were not drawn.
 
 3. Bias reference and sequencer
 -------------------------------
@@ -553,9 +589,11 @@ benches/crossings.toml, run by `make crossings`. They are listed below.
      - wcs, bcs
 
 The macro benches tune, stability, startup, powerdown and wake (en edge) were
-run at each crossing with the cores extracted, at commit b93809e. The worst
-figure of each row over the five crossings is given below with its margin. The
-first run of the same benches at commit ec0ef2a missed bias_startup at
+run at each crossing with the cores extracted and the tune bench in the RF
+mode, by ``make crossings`` at commit 311b2a1. The worst figure of each row
+over the five crossings is given below with its margin to the
+specification's limit, or to the design target where one is named. The first
+run of the same benches at commit ec0ef2a missed bias_startup at
 ss_cold_fastpass (989 ns), which note 3.9 mends. That crossing is now a
 corner of the sign-off itself.
 
@@ -569,84 +607,134 @@ corner of the sign-off itself.
      - Margin
    * - tune
      - coverage_mhz
-     - 10.98 MHz
-     - ff_hot_slowpass
-     - 4.0 MHz
+     - 9.05 MHz
+     - ss_cold_hv
+     - 3.0 MHz under the 12 MHz target
    * - tune
      - span_high_ghz (lowest)
-     - 2.5271 GHz
+     - 2.5497 GHz
      - ff_hot_lv
-     - 12 MHz over 2.515 GHz
+     - 35 MHz over 2.515 GHz
    * - tune
      - span_low_ghz (highest)
-     - 2.3051 GHz
+     - 2.2619 GHz
      - ss_cold_hv
-     - 40 MHz under 2.345 GHz
+     - 83 MHz under 2.345 GHz
    * - tune
      - step_mhz
-     - 22.0 MHz
-     - ff_hot_slowpass
-     - 4.0 MHz under 26 MHz
+     - 19.9 MHz
+     - ff_cold
+     - 10.1 MHz under 30 MHz
    * - tune
      - gain_db
-     - 4.69 dB
+     - 3.23 dB
      - ff_hot_slowpass
-     - 7.7 dB
+     - 0.23 dB over the 3 dB target
    * - tune
      - rej_low_db, rej_high_db
-     - 13.49 dB, 12.20 dB
-     - ff_hot_slowpass, ff_hot_lv
-     - 3.5 dB, 2.2 dB
+     - 11.93 dB, 11.74 dB
+     - ff_hot_slowpass, ss_cold_fastpass
+     - 0.43 dB, 0.24 dB over 11.5 dB
    * - tune
      - nf_db
-     - 2.78 dB
+     - 3.06 dB
      - ff_hot_slowpass
-     - 4.2 dB
+     - 3.9 dB
    * - tune
      - s11_db
-     - -8.87 dB
+     - -8.70 dB
      - ff_cold
-     - 1.9 dB
+     - 1.7 dB
    * - stability
      - mu_min
-     - 1.124
+     - 1.119
      - ss_cold_hv
-     - 0.124
+     - 0.119
    * - stability
      - id_ma
-     - 3.47 to 4.17 mA
-     - ss_cold_hv, ff_hot_lv
-     - within 11% of 3.75 mA
+     - 3.32 to 4.05 mA
+     - 
+     - within 12% of 3.75 mA
    * - startup
      - settle_ns
-     - 281 ns
+     - 170 ns
      - ss_cold_fastpass
-     - 119 ns
+     - 230 ns
    * - powerdown
      - idd_ua
-     - 1.81 uA
+     - 2.31 uA
      - ff_hot_slowpass
-     - 3.2 uA
+     - 2.7 uA
    * - wake
      - settle_ns
-     - 374 ns
+     - 356 ns
+     - ff_cold
+     - 644 ns
+   * - wake
+     - ready_ns
+     - 1077 ns
+     - ss_cold_fastpass
+     - 123 ns
+   * - wake
+     - ready_margin_ns
+     - 626 ns
      - ff_cold
      - 626 ns
    * - wake
-     - ready_ns
-     - 1109 ns
-     - ss_cold_fastpass
-     - 91 ns
-   * - wake
-     - ready_margin_ns
-     - 644 ns
-     - ff_cold
-     - 644 ns
-   * - wake
      - tone_gain_db
-     - 4.91 dB
+     - 4.28 dB
      - ff_hot_slowpass
-     - 7.9 dB
+     - 7.3 dB
+
+5.1 Every corner combination
+   ``make sweep`` runs startup, powerdown and stability at all 80
+   combinations of process (tt, ss, ff, sf, fs), supply (1.08, 1.32 V),
+   temperature (-20, 85 C), resistors and capacitors (bcs, wcs) of
+   benches/sweep.toml, and tune at the 32 that push the span's ends (ff and
+   fs with capacitors wcs, ss and sf with capacitors bcs). The record is
+   doc/records/sweep.csv, every figure at every combination, written by
+   tools/results_table.py. The run on bias_ref and the LNA of commit 139831c
+   and the resonator of commit 311b2a1 met every row at every combination,
+   and the worst figures are below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Worst
+        - Combination
+      * - startup.settle_ns
+        - 186.6 ns
+        - ss, 1.08 V, -20 C, res wcs, cap wcs
+      * - powerdown.idd_ua
+        - 2.31 uA
+        - ff, 1.32 V, 85 C, res bcs, cap bcs
+      * - stability.mu_min
+        - 1.119
+        - ss, 1.32 V, -20 C, res wcs, cap bcs
+      * - tune.coverage_mhz
+        - 9.71 MHz
+        - ss, 1.08 V, -20 C, res bcs, cap bcs
+      * - tune.gain_db
+        - 3.54 dB
+        - sf, 1.08 V, 85 C, res wcs, cap bcs
+      * - tune.rej_low_db, rej_high_db
+        - 11.66 dB, 11.55 dB
+        - sf, 1.08 V, -20 C, res bcs, cap bcs; fs, 1.08 V, 85 C, res bcs, cap wcs
+      * - tune.s11_db
+        - -8.24 dB
+        - ff, 1.08 V, -20 C, res wcs, cap wcs
+      * - tune.span_high_ghz (lowest)
+        - 2.5258 GHz
+        - ff, 1.32 V, 85 C, res wcs, cap wcs
+      * - tune.span_low_ghz (highest)
+        - 2.3296 GHz
+        - ss, 1.08 V, -20 C, res bcs, cap bcs
+
+   Before bias_ref was mended, the same startup sweep gave 492 ns at ss,
+   1.08 V, 85 C with fast resistors, and printed no figure at ss, 1.32 V,
+   85 C, where the reference current left the bench's window (notes 3.13
+   and 3.14).
 
 Before the cores were drawn, the block benches were run at four of these
 pairings with a bench current mirror in place of bias_ref (lna_ac and
@@ -691,6 +779,14 @@ were on the first-cut schematics and are kept only as history.
    Magic's check found Via4 too close to a MIM bottom plate (MIM.i), a
    TopMetal1 notch at a via stack and Metal2 under minimum area on the single
    finger gate bars. The vias were moved out onto tabs and the metal padded.
+
+6.8 Floating net beside res_in
+   The extracted resonator_core holds a net of 3.09 fF to vss, 0.05 fF to
+   res_in and 0.01 fF to vlev1, which signoff ties off with its 1e15 ohm
+   resistor. It is the body of the 19 x 0.5 um rppd bleed, which Magic
+   extracts as a node of its own (type pres), not metal. The feed resistor's
+   body (0.31 fF) and the four rppd bodies of lna_core appear the same way.
+   The layout is unchanged.
 
 7. Sequencer bench and flow
 ---------------------------
@@ -751,3 +847,27 @@ were on the first-cut schematics and are kept only as history.
    one-unit-a-code law, so a slip in the tree would crash the bench instead
    of moving a figure. The planted model fault is the DAC header drawn at a
    tenth of its width, which the DAC block run sees as a lower string top.
+
+8.7 Model centre at the lowest codes
+   Compared at every code, the model's centre lay 6 to 8 MHz above the
+   transistors' at codes 29 to 31 at ss_cold with the 0.25 um fingers
+   (7.79 MHz at worst, 7.00 MHz at ss_hot), against 5 MHz. The C-V law
+   saturated at the oxide capacitance, while in the RF mode the capacitance
+   at 2.43 GHz keeps rising in strong inversion as the channel resistance
+   falls. An incline term, in F/V, that grows with the overdrive past the
+   threshold brought the worst error to 5.00 MHz at ss_hot. The residual
+   followed the ground term of the node fit, which was within 1.3 fF with one
+   depletion share for all sub-banks. Each sub-bank now has its own share,
+   the ground term is within 0.9 fF, and the worst error over the five
+   corners is 4.23 MHz at tt (model bench, cores extracted).
+
+8.8 Planted DAC fault without a figure
+   With the new DAC levels, the planted dac_header fault leaves the top
+   sub-bank in depletion over every code at ss_cold and ss_cold_fastpass, and
+   the C-V fit stopped there, so the sign-off run of commit 1f2b79a counted
+   the fault as not caught (a run without a figure is no catch). The model
+   bench now gives a sub-bank whose capacitance does not rise over the codes
+   a flat law. On a copy with the fault patched in, the model coverage is
+   88.6 MHz at ss_cold and 6.6 MHz at ss_cold_fastpass, besides 54.3 MHz at
+   ss_hot, so the row fails with a figure at every corner. The fit is
+   unchanged wherever a sub-bank does turn on.

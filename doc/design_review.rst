@@ -120,11 +120,12 @@ S2, with bias_ok pulsing high near 0.6 V.
      - With en tied high and a supply ramp of a millisecond, bias_ok and ready
        rise while vdd is still far below its range.
      - medium
-     - en must stay low until vdd is within 1.08 to 1.32 V, unless the supply
-       rises in 100 ns or less, as the port table states. The wake_ramp
+     - At first en had to stay low until vdd was in range unless the supply
+       rose in 100 ns or less. The supply detector of D2 now holds bias_ok
+       low below 0.9 V, so en may be tied to vdd on any ramp. The wake_ramp
        bench keeps checking that the clear and the pre-charge work on a fast
        power-up.
-     - wake_ramp.ready_margin_ns
+     - wake_ramp.ready_margin_ns, supply.ramp_1ms_v
    * - S3
      - Ready moves by one clock period with the phase of en against clk, and the
        ready budget left out the bias_ok delay.
@@ -198,3 +199,82 @@ break. The table gives the fix as built and the run that covers it.
        under the LNA's replica. The mirror was widened and the level shift cut
        to 1.8 kohm (281 ns), and that crossing became a corner of the sign-off.
      - make crossings, design notes section 5
+
+4. Findings on the built macro
+------------------------------
+
+A reading of the built macro (cells, layout scripts, benches, model, faults
+and documents) after every locked row was met on the extracted cores gave
+five cases, and an independent run of the start-up deck gave a sixth. The
+table gives the fix as built and the run that covers it. The sign-off run
+named here is the run of README section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - D1
+     - The tune rows ran the kit's quasi-static MOS mode, in which a MOSCAP
+       finger has a Q of 400 to 1,100 at 2.43 GHz, against 17 to 77 in the
+       RF mode. With the RF mode the upper rejection was 10.82 dB at ss_hot
+       and the coverage 14.04 MHz.
+     - high
+     - The tune bench and the model's block runs set rfmode=1 on every finger
+       of the extracted resonator_core. The fingers are 0.25 um long (Q of 38
+       against 17 at the steepest point at tt), 90.6 um a node with the outer
+       sub-banks the largest, the levels five string units apart, the node
+       cmim 6 fF and the cross-coupling 108 fF.
+     - tune rows at every corner and sample in the sign-off run, make
+       crossings, design note 2.9
+   * - D2
+     - The supply sense passed whenever the reference current was low, so on
+       a 20 us ramp with en tied high bias_ok pulsed high near 0.57 to 0.71 V.
+     - high
+     - A supply detector with a bias of its own, tripping at a weak-inversion
+       gate voltage plus a PTAT drop, holds bias_ok low to 0.91 V or more at
+       every corner. Its trip point reaches 1.07 V at ss, 85 C with fast
+       resistors (design note 3.11).
+     - supply.ramp_20us_v, supply.ramp_1ms_v, supply.dip_v at every corner
+   * - D3
+     - The LNA's source and drain bands were 0.8 um Metal3, 5.5 mA/um at
+       4.38 mA against 2 mA/um, the source left on one Via3 cut, and 33 to
+       67 ohm of wiring in the gate and source paths was in no figure.
+     - high
+     - Metal3 to Metal5 with TopMetal1 straps and via fields, two cuts a level
+       on every finger column, a six-cut gate feed. The table of every strap
+       is design note 1.11, the estimate of 6 to 10 ohm left in the gate path
+       and its 0.3 to 0.5 dB on the noise figure note 1.13, the pre-charge
+       switch note 1.14, the dummy fingers note 1.15 and the floating net
+       beside res_in note 6.8.
+     - signoff/lna_core.toml (DRC, LVS, S21 row), stability.mu_min
+   * - D4
+     - The model was compared with the transistors at three codes, while its
+       coverage figure and the DAC fault rest on all 32.
+     - medium
+     - The model bench runs the front end at every code and prints the
+       largest centre error over the codes whose transistor centres lie from
+       2.33 to 2.53 GHz.
+     - model.centre_error_mhz (row model_centre_error, at most 5 MHz)
+   * - D5
+     - Ten wake runs of 1,180 to 1,410 CPU s set CI at 53 to 58 minutes.
+     - medium
+     - The wake, iip3, startup and powerdown benches run the drawn cores'
+       parallel fingers as one device each, and the code sweeps start their
+       operating points from .nodeset cards (design notes 4.4 to 4.6). A wake
+       case still takes more than its 600 CPU s (design note 4.5).
+     - wake.cpu_s, README section 7
+   * - D6
+     - The start-up deck gave 492 ns after the supply ramp at ss, 85 C,
+       1.08 V with fast resistors, a combination that no corner or crossing
+       held.
+     - high
+     - The vgp devices are 1 um long on a gated rail of their own, and the
+       output ratio is 9.4. ``make sweep`` runs startup, powerdown and
+       stability at all 80 combinations of process, supply, temperature and
+       passives, and tune at the 32 that push the span's ends.
+     - make sweep, doc/records/sweep.csv, design note 5.1

@@ -72,10 +72,12 @@ def agreement(values):
     rows = list(csv.DictReader(open(values)))
     found = {(row["row"], row["where"]): row["value"] for row in rows}
     lines = [".. list-table::", "   :header-rows: 1", ""]
-    header = ("Corner", "Centre error (%)", "Model coverage (MHz)", "Transistor coverage (MHz)")
+    header = ("Corner", "Centre error, tuned codes (%)", "Centre error, every code (MHz)", "Model coverage (MHz)",
+              "Transistor coverage (MHz)")
     lines += [f"   * - {header[0]}"] + [f"     - {cell}" for cell in header[1:]]
     for corner in CORNERS:
-        cells = [found.get((name, corner), "none") for name in ("model_agreement", "model_coverage", "coverage")]
+        cells = [found.get((name, corner), "none")
+                 for name in ("model_agreement", "model_centre_error", "model_coverage", "coverage")]
         lines += [f"   * - {corner}"] + [f"     - {cell}" for cell in cells]
     return "\n".join(lines)
 

@@ -23,71 +23,75 @@ epione-select is a hard macro for the receive path of a wearable patient-monitor
             +----------------+
 ```
 
-The resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of 8.4 to 10.8% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 385 MHz (2.24 to 2.62 GHz at typical, with the cores extracted) in steps of at most 22 MHz within the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband.
+The resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of about 8 to 11% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks of 0.25 um fingers whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 465 MHz (2.20 to 2.66 GHz at typical, with the cores extracted) in steps of at most 18 MHz between centres inside the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband. Every tune figure is simulated with the MOSCAP fingers in the kit's RF mode, which carries their channel loss.
 
 ## 2. Results
 
-The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit f5022c1 made by `.ci/run` in a fresh clone on 2026-12-21. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. The run ended in SIGNOFF PASS for all three configurations. Its transistor figures are the same, to the last printed digit, as those of the earlier run of commit 64c187a.
+The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the supply detector and the model at every code, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit 1f2b79a made by `.ci/run` in a fresh clone on 2026-12-21. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of the extracted resonator core in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. Every row was met, and lna_core and resonator_core ended in SIGNOFF PASS. The preselector configuration ended in SIGNOFF FAIL, because the planted dac_header fault left the model bench without a figure at ss_cold and ss_cold_fastpass instead of failing its row there. The model bench of the next commit fits a flat law to a sub-bank that stays in depletion. With it, the model bench on a copy with the fault patched in printed a model coverage of 88.6 MHz at ss_cold and 6.6 MHz at ss_cold_fastpass, besides the 54.3 MHz at ss_hot of the run above, so the row now fails with a figure at every corner. The whole sign-off was not run again on that commit.
 
 | Row | Figure | Limit | Worst | Corner | Status |
 |---|---|---|---|---|---|
-| coverage | tune.coverage_mhz | at most 15 MHz | 10.671 | ss_cold | met |
-| net_gain | tune.gain_db | at least -3 dB | 5.077 | ss_hot | met |
-| rejection_low | tune.rej_low_db | at least 10 dB | 13.369 | ss_cold | met |
-| rejection_high | tune.rej_high_db | at least 10 dB | 12.239 | ss_cold_fastpass | met |
-| noise_figure | tune.nf_db | at most 7 dB | 2.652 | ss_hot | met |
-| input_match | tune.s11_db | at most -7 dB | -9.044 | ff_hot | met |
-| wake_time | wake.settle_ns | at most 1000 ns | 368.82 | ss_cold | met |
-| ready_time | wake.ready_ns | at most 1200 ns | 1126 | ss_cold | met |
-| ready_order | wake.ready_margin_ns | at least 0 ns | 692.23 | ff_hot | met |
-| active_power | wake.power_mw | at most 10 mW | 5.0897 | tt | met |
-| powerdown_current | powerdown.idd_ua | at most 5 uA | 1.80936 | ff_hot | met |
-| function_typical | wake.tone_gain_db | at least -3 dB | 6.299 | tt | met |
-| function | wake.tone_gain_db | at least -3 dB | 5.202 | ss_hot | met |
-| lna_stability | stability.mu_min | at least 1.0 | 1.1247 | ss_cold | met |
-| bias_startup | startup.settle_ns | at most 400 ns | 281.028 | ss_cold_fastpass | met |
-| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 10.436 | tt sample 1 | met |
-| net_gain_mismatch | tune.gain_db | at least -3 dB | 6.023 | tt sample 5 | met |
-| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 15.031 | tt sample 3 | met |
-| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 14.749 | tt sample 8 | met |
-| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 165.919 | tt sample 8 | met |
-| model_agreement | model.fc_error_pct | at most 1 % | 0.2276 | ss_hot | met |
-| model_coverage | model.coverage_mhz | at most 15 MHz | 10.474 | ss_cold | met |
+| coverage | tune.coverage_mhz | at most 15 MHz | 8.989 | ss_hot | met |
+| net_gain | tune.gain_db | at least -3 dB | 3.647 | ss_hot | met |
+| rejection_low | tune.rej_low_db | at least 10 dB | 12.072 | ss_hot | met |
+| rejection_high | tune.rej_high_db | at least 10 dB | 11.74 | ss_cold_fastpass | met |
+| noise_figure | tune.nf_db | at most 7 dB | 2.92 | ss_hot | met |
+| input_match | tune.s11_db | at most -7 dB | -8.915 | ff_hot | met |
+| wake_time | wake.settle_ns | at most 1000 ns | 344.47 | ss_cold | met |
+| ready_time | wake.ready_ns | at most 1200 ns | 1092.62 | ss_cold | met |
+| ready_order | wake.ready_margin_ns | at least 0 ns | 664.16 | ff_hot | met |
+| active_power | wake.power_mw | at most 10 mW | 4.9042 | tt | met |
+| powerdown_current | powerdown.idd_ua | at most 5 uA | 2.31168 | ff_hot | met |
+| function_typical | wake.tone_gain_db | at least -3 dB | 5.555 | tt | met |
+| function | wake.tone_gain_db | at least -3 dB | 4.4 | ss_hot | met |
+| lna_stability | stability.mu_min | at least 1.0 | 1.1191 | ss_cold | met |
+| bias_startup | startup.settle_ns | at most 400 ns | 186.205 | ss_cold | met |
+| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 8.005 | tt sample 5 | met |
+| net_gain_mismatch | tune.gain_db | at least -3 dB | 4.731 | tt sample 6 | met |
+| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 13.739 | tt sample 7 | met |
+| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 14.184 | tt sample 7 | met |
+| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 114.999 | tt sample 5 | met |
+| model_agreement | model.fc_error_pct | at most 1 % | 0.1791 | tt | met |
+| model_coverage | model.coverage_mhz | at most 15 MHz | 9.597 | ss_cold | met |
 | logic_bench | logic.failures | at most 0 | 0 | tt | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | tt | met |
 | logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 2.2901 | tt | met |
 | logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1313 | tt | met |
 | logic_route | flow.violations | at most 0 | 0 | tt | met |
-| iip3 | iip3.iip3_dbm | at least -10 dBm | -7.334 | tt | met, stretch |
-| net_gain_stretch | tune.gain_db | at least 3 dB | 6.219 | tt | met, stretch |
-| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 372.78 | ss_cold | met |
-| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1110.44 | ss_cold | met |
-| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 694.86 | ff_hot | met |
-| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 5.202 | ss_hot | met |
+| iip3 | iip3.iip3_dbm | at least -10 dBm | -7.712 | tt | met, stretch |
+| net_gain_stretch | tune.gain_db | at least 3 dB | 4.937 | tt | met, stretch |
+| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 337.36 | ss_cold | met |
+| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1064.71 | ss_cold | met |
+| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 661.69 | ff_hot | met |
+| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 4.4 | ss_hot | met |
+| model_centre_error | model.centre_error_mhz | at most 5 MHz | 4.229 | tt | met |
+| bias_ok_ramp | supply.ramp_20us_v | at least 0.9 V | 0.92631 | tt | met |
+| bias_ok_slow_ramp | supply.ramp_1ms_v | at least 0.9 V | 0.924401 | tt | met |
+| bias_ok_dip | supply.dip_v | at least 0.9 V | 0.910097 | tt | met |
 
-The highest and lowest code centres of every corner, sample and crossing are given below. The corners and samples come from the same run, and the crossings from `make crossings` at commit b93809e, whose cells are those of f5022c1. The lowest highest-centre is 2.5271 GHz (ff_hot_lv) and the highest lowest-centre 2.3342 GHz (ss_hot), so the band from 2.36 to 2.50 GHz is covered with at least 12 MHz to spare at either end.
+The highest and lowest code centres of every corner, sample and crossing are given below. The corners and samples come from the same run, and the crossings from `make crossings` at commit 311b2a1, whose cells are those of 1f2b79a. The lowest highest-centre is 2.5304 GHz (ff_hot) and the highest lowest-centre 2.3285 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 30 MHz to spare at either end. Over the 32 corner combinations of `make sweep` that push the span's ends they are 2.5258 and 2.3296 GHz (design note 5.1).
 
 | Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |
 |---|---|---|---|
-| ff_hot | 2.1643 | 2.5272 | 18.8 |
-| ss_cold | 2.3282 | 2.7261 | 21.3 |
-| ss_cold_fastpass | 2.2101 | 2.5399 | 18.9 |
-| ss_hot | 2.3342 | 2.7244 | 19.8 |
-| tt | 2.2380 | 2.6231 | 20.6 |
-| tt sample 1 | 2.2375 | 2.6229 | 20.9 |
-| tt sample 2 | 2.2380 | 2.6228 | 20.5 |
-| tt sample 3 | 2.2386 | 2.6242 | 20.7 |
-| tt sample 4 | 2.2381 | 2.6233 | 20.6 |
-| tt sample 5 | 2.2379 | 2.6223 | 20.5 |
-| tt sample 6 | 2.2386 | 2.6234 | 20.6 |
-| tt sample 7 | 2.2380 | 2.6229 | 20.6 |
-| tt sample 8 | 2.2383 | 2.6228 | 20.6 |
-| ff_cold | 2.1563 | 2.5328 | 21.4 |
-| ff_hot_lv | 2.1762 | 2.5271 | 17.6 |
-| ff_hot_slowpass | 2.2755 | 2.7101 | 22.0 |
-| ss_cold_hv | 2.3051 | 2.7283 | 22.0 |
+| ff_hot | 2.1183 | 2.5304 | 31.2 |
+| ss_cold | 2.3285 | 2.7701 | 19.6 |
+| ss_cold_fastpass | 2.2199 | 2.5887 | 15.2 |
+| ss_hot | 2.3110 | 2.7685 | 18.0 |
+| tt | 2.1988 | 2.6640 | 15.8 |
+| tt sample 1 | 2.1993 | 2.6638 | 15.8 |
+| tt sample 2 | 2.2003 | 2.6639 | 15.8 |
+| tt sample 3 | 2.1984 | 2.6637 | 15.7 |
+| tt sample 4 | 2.1990 | 2.6641 | 16.0 |
+| tt sample 5 | 2.1996 | 2.6639 | 16.0 |
+| tt sample 6 | 2.1983 | 2.6624 | 16.0 |
+| tt sample 7 | 2.1983 | 2.6650 | 15.9 |
+| tt sample 8 | 2.2007 | 2.6643 | 15.7 |
+| ff_cold | 2.1086 | 2.5665 | 19.9 |
+| ff_hot_lv | 2.1390 | 2.5497 | 13.9 |
+| ff_hot_slowpass | 2.2128 | 2.6982 | 17.3 |
+| ss_cold_hv | 2.2619 | 2.7730 | 18.1 |
 
-The MOSCAP model of the kit leaves out the channel resistance in its default mode, which every run above uses. `make rfmode` (tools/rfmode_bound.sh) bounds that loss by rerunning the tune bench on the netlists of a sign-off run with the kit's RF mode (rfmode=1) on every MOSCAP finger of the extracted resonator core. On the run of commit 64c187a, whose cells are those of this run, every tune row held at every corner under the bound, with the least margin in the upper rejection (10.82 dB at ss_hot) and the coverage (14.04 MHz at ss_cold). On the schematic, where one fixed 40 ohm gate resistance serves a five-finger sub-bank, the same bound had given 8.27 dB of upper rejection (design note 2.8).
+Beyond the rows, the design holds margins under the RF mode at every corner, sample and crossing: rejection of at least 11.5 dB on both sides (worst 11.74 dB, upper, at ss_cold_fastpass), coverage of at most 12 MHz (worst 9.05 MHz at ss_cold_hv), net gain of at least 3 dB (worst 3.23 dB at ff_hot_slowpass), and the span's ends given above. The passband is 8 to 11% wide at the tuned codes. The kit's default MOS mode, which the wake benches keep, leaves out the MOSCAPs' channel resistance (design notes 2.8 and 2.9).
 
 The passbands of the three tuned codes at tt and the centre of every code at each corner are plotted below, from the same sign-off run with the cores extracted, by tools/plot_datasheet.py (`make plots`). The datasheet has these and the match, noise, wake-up and model plots.
 
@@ -104,13 +108,13 @@ The top cell `preselector` (cells/preselector.spice) has these ports, in this or
 | rf_in | in | 50 ohm antenna port, AC-coupled inside |
 | rf_out | out | 50 ohm port into the mixer, AC-coupled inside |
 | tune4 .. tune0 | in | Tuning word at CMOS levels, tune4 the MSB; code 0 tunes highest |
-| en | in | Enable, active high. Low is power-down and clears the sequencer. en must stay low until vdd is within 1.08 to 1.32 V, unless the supply rises from 0 V to its final value in 100 ns or less, when en may be tied to vdd |
+| en | in | Enable, active high. Low is power-down and clears the sequencer. en may be tied to vdd on any supply ramp |
 | clk | in | 32 MHz clock, 50% duty, may run during power-down |
 | ready | out | High once the gain is within 1 dB of final; falls with en |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Substrate and signal ground |
 
-The wake-up rows of the specification are taken from the en edge with the supply already in range. The project holds a 100 ns supply ramp with en tied to the supply to the same limits, in rows of its own. A slower supply ramp with en already high is outside the specified use, because bias_ok can pulse high below 0.8 V and the sequencer may then raise ready before the supply is up. 100 ns is the slowest ramp simulated, not a measured boundary.
+The wake-up rows of the specification are taken from the en edge with the supply already in range. The project holds a 100 ns supply ramp with en tied to the supply to the same limits, in rows of its own. A supply detector in bias_ref, whose trip point does not depend on the reference current, holds bias_ok low until the supply passes about 0.93 V at tt, and drops it when the supply dips below that, so the sequencer cannot count before the supply is up. The project's supply rows hold that level at 0.9 V or more on supply ramps of 20 us and 1 ms and through a 5 us dip to 0.7 V, at every corner. The trip point follows the NMOS threshold, from about 0.82 V (ff, -20 C) to 1.07 V (ss, 85 C, fast resistors) over every corner combination, so at the high end it lies only 11 mV under the lowest supply (design note 3.11).
 
 ## 4. Blocks
 
@@ -118,12 +122,12 @@ Each block is one hand-written SPICE subcircuit, and each parent holds only inst
 
 | Cell | File | Contents |
 |---|---|---|
-| lna_core | cells/lna_core.spice | Cascode pair of 262.5 um, cascoded replica at 1/37.5 whose 1.8 kohm level shift sets both cascode gates, 4 pF cascode-gate bypass, 20 kohm gate filter with its pre-charge switch, 51 fF extra gate-source cmim, DC block, output match capacitor and shunts. Drawn |
+| lna_core | cells/lna_core.spice | Cascode pair of 262.5 um, cascoded replica at 1/37.5 whose 1.8 kohm level shift sets both cascode gates, 4 pF cascode-gate bypass, 20 kohm gate filter with its pre-charge switch, 51 fF extra gate-source cmim, DC block, output match capacitor and shunts. Drawn, with its DC straps sized for 4.38 mA |
 | lna | cells/lna.spice | lna_core with Lg 9.5 nH, Ls 0.96 nH, Ld 6.4 nH and the output coil 9.3 nH |
-| resonator_core | cells/resonator_core.spice | Ten MOSCAP sub-banks of 56.5 um a node, their level bypasses, 28 fF node cmim, 211 fF taps, 114 fF cross-coupling, 16 pF stub bypass and the rppd feed. Drawn |
+| resonator_core | cells/resonator_core.spice | Ten MOSCAP sub-banks of 0.25 um fingers, 90.6 um a node, their level bypasses, 6 fF node cmim, 211 fF taps, 108 fF cross-coupling, 16 pF stub bypass and the rppd feed. Drawn |
 | resonator | cells/resonator.spice | resonator_core with two 10 nH arms and a 1.04 nH stub coil |
-| tune_dac | cells/tune_dac.spice | 48-unit rppd string of 4.0 kohm, 32-tap transmission-gate tree (code 0 on node 12, code k on node 13+k), five level taps, header PMOS and pull-downs |
-| bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, output mirror wide enough to stay saturated under the LNA's replica, start-up, power-down footer, 330 ns pre-charge pulse and bias_ok detector |
+| tune_dac | cells/tune_dac.spice | 48-unit rppd string of 4.0 kohm, 32-tap transmission-gate tree (code 0 on node 12, code k on node 13+k), five level taps on nodes 3, 8, 13, 18 and 23, header PMOS and pull-downs |
+| bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, its 1 um vgp devices on a rail gated off in power-down, output mirror of ratio 9.4, start-up, power-down footer, 330 ns pre-charge pulse, supply detector and bias_ok detector |
 | rf_front | cells/rf_front.spice | lna, resonator, bias_ref and tune_dac |
 | wake_sequencer | rtl/wake_sequencer.sv | Clock gated by en, clear while en and bias_ok are not both high, two release stages and 27 counted periods |
 | preselector | cells/preselector.spice | rf_front and wake_sequencer |
@@ -138,7 +142,7 @@ The leaf cells have these ports, in this order.
 | bias_ref | en ibias pchg bias_ok vdd vss |
 | wake_sequencer | clk en bias_ok ready vdd vss |
 
-The Verilog-A model model/preselector.va describes the whole macro in small signal, with the tuning code as a parameter: the DAC string's equations, a C-V law for each MOSCAP sub-bank, the resonator's coils, taps and cross-coupling with their losses, and the LNA as a two-port with an input noise source. The model bench fits it at each corner from block runs of the extracted cores, and the datasheet's section 8 gives its equations and its agreement with the transistors.
+The Verilog-A model model/preselector.va describes the whole macro in small signal, with the tuning code as a parameter: the DAC string's equations, a C-V law for each MOSCAP sub-bank with a rise in strong inversion and a depletion share of its own, the resonator's coils, taps and cross-coupling with their losses, and the LNA as a two-port with an input noise source. The model bench fits it at each corner from block runs of the extracted cores, with the MOSCAPs in the kit's RF mode, and compares it with the transistors at every code. The datasheet's section 8 gives its equations and its agreement.
 
 The sequencer is synthesised by Yosys (synth/wake_sequencer.tcl) to the kit's standard cells. The build writes a SPICE netlist of kit cells for transistor-level runs and a gate-level Verilog netlist that ngspice runs in d_cosim through Icarus.
 
@@ -146,26 +150,28 @@ The sequencer is synthesised by Yosys (synth/wake_sequencer.tcl) to the kit's st
 
 The LNA core and the resonator core are each drawn by one Magic Tcl script (layout/lna_core.tcl, layout/resonator_core.tcl) from the kit's device generators. `make layout` writes their GDS to build/layout, and layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic does not write. The coils stay outside the drawn cells, because Magic extracts no inductance. Each core has a configuration of kind analog with one row of the project's own, and the main configuration simulates the netlist that signoff extracts from its layout in place of its schematic. The schematics of the two cores carry no estimated wire loads, since their layouts exist.
 
-The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit f5022c1 (section 7).
+The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit 1f2b79a (section 7).
 
 | Cell | Size | Extracted devices | Matching | Own row, worst figure | DRC and LVS |
 |---|---|---|---|---|---|
-| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.39 dB at ff_hot | zero errors, match |
-| resonator_core | 114.6 x 236.7 um | 50 MOS fingers, 19 cmim, 2 rppd | node_a and node_b sub-banks and their level nets mirrored about the centre line | insertion loss at code 16 at most 9 dB: 8.72 dB at ff_hot | zero errors, match |
+| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.24 dB at ff_hot | zero errors, match |
+| resonator_core | 113.8 x 238.5 um | 50 MOS fingers, 19 cmim, 2 rppd | node_a and node_b sub-banks and their level nets mirrored about the centre line | insertion loss at code 16 at most 9 dB: 8.57 dB at ff_hot | zero errors, match |
+
+The LNA's source and drain bands carry Metal3 to Metal5 on continuous via fields, with TopMetal1 on the source strap and at the drain landing, and every finger column has two stacked Via1 and Via2 cuts. Every strap and via field on the DC path stays within the densities of the kit's technology LEF at 4.38 mA, the highest LNA current of any corner (design note 1.11). Extraction is capacitance only, so about 6 to 10 ohm of wiring left in the gate path and under 1 ohm in the source path are in no figure. By hand they add 0.3 to 0.5 dB to the noise figure (design note 1.13).
 
 The extracted capacitance of the main nets is given below against the wire loads that the schematics carried before the cores were drawn.
 
 | Net | Extracted | Earlier estimate |
 |---|---|---|
-| node_a, node_b | 22.4 fF, 22.2 fF | 10 fF each |
-| res_in, rf_out | 6.9 fF, 5.8 fF | 5 fF each |
-| LNA gate | 69.5 fF (17.6 fF of it to casc) | 10 fF |
-| LNA src | 61.2 fF | 10 fF |
-| LNA casc | 116.6 fF | 5 fF |
-| LNA drain | 67.0 fF | 10 fF |
+| node_a, node_b | 22.0 fF, 21.8 fF | 10 fF each |
+| res_in, rf_out | 6.9 fF, 5.7 fF | 5 fF each |
+| LNA gate | 72.2 fF (18.3 fF of it to casc) | 10 fF |
+| LNA src | 72.2 fF | 10 fF |
+| LNA casc | 120.4 fF | 5 fF |
+| LNA drain | 77.5 fF | 10 fF |
 | lna_out | 7.9 fF | 10 fF |
 
-About 15 fF of each resonator node's capacitance comes from the generator's MOSCAP fingers themselves. The node cmim was re-centred on the extracted core (28 fF against 42 fF on the schematic design), so the schematics alone tune 50 to 110 MHz higher than the extracted cores (at ss_hot, bottom and top codes). The layouts are shown below (lna_core left, resonator_core right), drawn by tools/plot_layout.py from build/layout.
+About 15 fF of each resonator node's capacitance comes from the generator's MOSCAP fingers themselves. The node cmim is re-centred on the extracted core in the RF mode (6 fF), so the schematics alone tune higher than the extracted cores. The layouts are shown below (lna_core left, resonator_core right), drawn by tools/plot_layout.py from build/layout.
 
 <img src="doc/lna_core_layout.png" alt="lna_core layout" width="420"> <img src="doc/resonator_core_layout.png" alt="resonator_core layout" width="220">
 
@@ -179,8 +185,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make check` | Builds everything, runs the measurement tests, then `signoff run` on every configuration in signoff/ (lna_core, preselector and resonator_core), the whole sign-off at every corner |
 | `make layout` | Builds the GDS of the two drawn cores |
 | `make crossings` | Runs tune, stability, startup, powerdown and the en-edge wake case at the five crossings of benches/crossings.toml, outside CI |
+| `make sweep` | Runs startup, powerdown and stability at all 80 combinations of process, supply, temperature and passives of benches/sweep.toml, and tune at the 32 that push the span's ends, and writes doc/records/sweep.csv, outside CI, about 45 minutes on 8 cores |
 | `make records` | Writes the model's tuning calibration and the passbands of every code at every corner and at -20, 27 and 85 C to doc/records, outside CI, about 3 minutes on 2 cores |
-| `make rfmode` | Reruns the tune bench with the MOSCAPs in the kit's RF mode on the cells of the last sign-off run, outside CI |
 | `make plots` | Draws the datasheet plots from the last sign-off run into doc |
 
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list, `signoff/pending`, and SIGNOFF FAIL or ERROR fails continuous integration. `.ci/run` installs what it needs, calls `make check` and prints the open items.
@@ -189,91 +195,97 @@ Block benches that carry no rows are kept for design: `signoff sim signoff/prese
 
 ## 7. Run times
 
-The command benches print their own CPU time, and the decks' times are the wall times of their single-core runs. All are from the sign-off run of commit f5022c1, in which signoff ran up to eight runs side by side on eight cores. `.ci/run` took 53 minutes 24 seconds of wall time in all, of which the preselector configuration took 2800 s for the rows and 290 s for its three planted faults, and the two drawn cores about a minute each.
+The command benches print their own CPU time, and the stability deck's time is the wall time of its single-core run. All are from the sign-off run of commit 1f2b79a, in which signoff ran up to ten runs side by side on eight cores. `.ci/run` took 1879 s (31 minutes 19 seconds) of wall time and 11003 CPU s (183 minutes) in all, by its own accounting, of which the preselector configuration took 1655 s for the rows and 95 s for its three planted faults, and the two drawn cores about a minute each. Part of that run shared the machine with other work, so its CPU times are somewhat high.
 
 | Bench | Corner | Seconds | Kind |
 |---|---|---|---|
-| flow | tt | 111.2 | CPU |
-| iip3 | tt | 443.0 | CPU |
+| flow | tt | 115.9 | CPU |
+| iip3 | tt | 232.0 | CPU |
 | logic | tt | 0.3 | CPU |
-| model | ff_hot | 18.2 | CPU |
-| model | ss_cold | 24.5 | CPU |
-| model | ss_cold_fastpass | 20.2 | CPU |
-| model | ss_hot | 18.7 | CPU |
-| model | tt | 20.0 | CPU |
-| powerdown | ff_hot | 68 | wall |
-| powerdown | ss_cold | 76 | wall |
-| powerdown | ss_cold_fastpass | 61 | wall |
-| powerdown | ss_hot | 73 | wall |
-| powerdown | tt | 60 | wall |
-| stability | ff_hot | 27 | wall |
-| stability | ss_cold | 28 | wall |
-| stability | ss_cold_fastpass | 30 | wall |
-| stability | ss_hot | 32 | wall |
-| stability | tt | 29 | wall |
-| startup | ff_hot | 76 | wall |
-| startup | ss_cold | 75 | wall |
-| startup | ss_cold_fastpass | 74 | wall |
-| startup | ss_hot | 74 | wall |
-| startup | tt | 80 | wall |
-| startup | tt_sample_1 | 64 | wall |
-| startup | tt_sample_2 | 75 | wall |
-| startup | tt_sample_3 | 98 | wall |
-| startup | tt_sample_4 | 94 | wall |
-| startup | tt_sample_5 | 102 | wall |
-| startup | tt_sample_6 | 98 | wall |
-| startup | tt_sample_7 | 95 | wall |
-| startup | tt_sample_8 | 97 | wall |
-| tune | ff_hot | 74.0 | CPU |
-| tune | ss_cold | 125.7 | CPU |
-| tune | ss_cold_fastpass | 95.1 | CPU |
-| tune | ss_hot | 98.0 | CPU |
-| tune | tt | 105.4 | CPU |
-| tune | tt_sample_1 | 94.8 | CPU |
-| tune | tt_sample_2 | 92.5 | CPU |
-| tune | tt_sample_3 | 138.7 | CPU |
-| tune | tt_sample_4 | 98.9 | CPU |
-| tune | tt_sample_5 | 92.2 | CPU |
-| tune | tt_sample_6 | 84.4 | CPU |
-| tune | tt_sample_7 | 91.0 | CPU |
-| tune | tt_sample_8 | 95.4 | CPU |
-| wake | ff_hot | 1370.4 | CPU |
-| wake | ss_cold | 1326.9 | CPU |
-| wake | ss_cold_fastpass | 1323.3 | CPU |
-| wake | ss_hot | 1279.5 | CPU |
-| wake | tt | 1406.0 | CPU |
-| wake_ramp | ff_hot | 1346.4 | CPU |
-| wake_ramp | ss_cold | 1277.9 | CPU |
-| wake_ramp | ss_cold_fastpass | 1409.5 | CPU |
-| wake_ramp | ss_hot | 1177.9 | CPU |
-| wake_ramp | tt | 1363.5 | CPU |
+| model | ff_hot | 61.0 | CPU |
+| model | ss_cold | 64.4 | CPU |
+| model | ss_cold_fastpass | 62.4 | CPU |
+| model | ss_hot | 63.1 | CPU |
+| model | tt | 61.5 | CPU |
+| powerdown | ff_hot | 61.3 | CPU |
+| powerdown | ss_cold | 56.6 | CPU |
+| powerdown | ss_cold_fastpass | 55.7 | CPU |
+| powerdown | ss_hot | 61.5 | CPU |
+| powerdown | tt | 54.5 | CPU |
+| stability | ff_hot | 50 | wall |
+| stability | ss_cold | 48 | wall |
+| stability | ss_cold_fastpass | 45 | wall |
+| stability | ss_hot | 44 | wall |
+| stability | tt | 45 | wall |
+| startup | ff_hot | 32.4 | CPU |
+| startup | ss_cold | 32.1 | CPU |
+| startup | ss_cold_fastpass | 32.6 | CPU |
+| startup | ss_hot | 33.0 | CPU |
+| startup | tt | 32.4 | CPU |
+| startup | tt_sample_1 | 32.4 | CPU |
+| startup | tt_sample_2 | 32.4 | CPU |
+| startup | tt_sample_3 | 32.1 | CPU |
+| startup | tt_sample_4 | 32.4 | CPU |
+| startup | tt_sample_5 | 33.1 | CPU |
+| startup | tt_sample_6 | 31.7 | CPU |
+| startup | tt_sample_7 | 31.9 | CPU |
+| startup | tt_sample_8 | 31.8 | CPU |
+| supply | ff_hot | 12.5 | CPU |
+| supply | ss_cold | 12.9 | CPU |
+| supply | ss_cold_fastpass | 12.6 | CPU |
+| supply | ss_hot | 12.8 | CPU |
+| supply | tt | 12.9 | CPU |
+| tune | ff_hot | 36.5 | CPU |
+| tune | ss_cold | 37.3 | CPU |
+| tune | ss_cold_fastpass | 36.3 | CPU |
+| tune | ss_hot | 37.0 | CPU |
+| tune | tt | 36.0 | CPU |
+| tune | tt_sample_1 | 38.6 | CPU |
+| tune | tt_sample_2 | 37.9 | CPU |
+| tune | tt_sample_3 | 39.6 | CPU |
+| tune | tt_sample_4 | 38.2 | CPU |
+| tune | tt_sample_5 | 39.4 | CPU |
+| tune | tt_sample_6 | 38.1 | CPU |
+| tune | tt_sample_7 | 39.1 | CPU |
+| tune | tt_sample_8 | 37.9 | CPU |
+| wake | ff_hot | 826.4 | CPU |
+| wake | ss_cold | 799.2 | CPU |
+| wake | ss_cold_fastpass | 829.9 | CPU |
+| wake | ss_hot | 798.7 | CPU |
+| wake | tt | 816.9 | CPU |
+| wake_ramp | ff_hot | 859.0 | CPU |
+| wake_ramp | ss_cold | 818.7 | CPU |
+| wake_ramp | ss_cold_fastpass | 828.2 | CPU |
+| wake_ramp | ss_hot | 801.0 | CPU |
+| wake_ramp | tt | 823.2 | CPU |
 
-CI is over its aim of 30 minutes because of the wake transients. Each takes 1180 to 1410 CPU seconds with the cores extracted, against about 700 s on the schematics, because the extracted netlist lists every finger of M1, M2 and the MOSCAPs as a device of its own (205 devices in place of 14), and ten of them (two cases at five corners) share eight cores. An extraction with merged fingers was tried and dropped (design note 4.3). Against the CPU budgets of the plan, the wake benches take 2.0 to 2.4 times their 10 minutes a corner, tune takes 74 to 139 s against 90 s, iip3 443 s and the flow bench 111 s against 1 minute, and the startup deck 74 to 102 s of wall time against 1 minute. The model bench takes 18 to 25 s against 2 minutes, and powerdown, stability and logic are within their budgets.
+CI is still just over its aims of 30 minutes and 180 CPU minutes, because of the wake transients. Merging the drawn cores' parallel fingers halved each wake case, from 1180 to 1410 CPU s to 799 to 859 s here, with every wake figure within 0.004 ns and 0.01 dB of the unmerged run at tt and ss_cold, but that is still over the plan's 600 s a corner. What is left is the DAC's and bias_ref's devices, and no step or tolerance that stayed within 5 ns and 0.05 dB of today's figures saved more (design notes 4.4 and 4.5). The ten wake runs set the wall time, so signoff runs two jobs more than cores. The tune bench took 36 to 40 s against 74 to 139 s before, after the code sweep's operating points were seeded (design note 4.6), the model bench 61 to 64 s, startup 32 to 33 s, powerdown 55 to 62 s, supply 13 s and iip3 232 s. Against the plan's budgets, wake, iip3 and the flow bench (116 s) are over, and the rest are within.
 
 ## 8. Benches
 
-Each row of the specification names a figure BENCH.NAME, and the benches below print them. The command benches are Python scripts that write their own ngspice decks around the corner's models and the cells that signoff supplies, and the others are plain ngspice decks. The measurement code is the package `measure`, with known-answer tests in `tests/`.
+Each row of the specification names a figure BENCH.NAME, and the benches below print them. The command benches are Python scripts that write their own ngspice decks around the corner's models and the cells that signoff supplies, and the others are plain ngspice decks. startup, powerdown and supply are plain decks too, run through benches/deck.py, which hands them the cells with the drawn cores' parallel fingers merged. The measurement code is the package `measure`, with known-answer tests in `tests/`.
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| tune | command | rf_front AC from 1.8 to 3.2 GHz at all 32 codes, the codes nearest 2.36, 2.43 and 2.50 GHz, and .noise at those codes |
+| tune | command | rf_front AC from 1.96 to 2.96 GHz in 8 MHz steps at all 32 codes, with every MOSCAP finger of the extracted resonator core in the kit's RF mode, the codes nearest 2.36, 2.43 and 2.50 GHz swept again from 1.8 to 3.2 GHz in 2 MHz steps, and .noise at those codes |
 | wake | command | The code nearest 2.40 GHz by AC, then a transient of the whole macro with a -40 dBm tone from the en edge. The sequencer runs in d_cosim |
 | wake_ramp | command | The same from a 100 ns supply ramp with en tied to the supply, run beside wake |
 | powerdown | deck | The whole macro with en low and the clock running, sequencer as kit-cell transistors |
+| supply | deck | bias_ref, loaded by the LNA, with en tied to the supply, on supply ramps of 20 us and 1 ms and through a 5 us dip to 0.7 V. It prints the lowest supply at which bias_ok is high |
 | stability | deck | The LNA two-port from 0.1 to 10 GHz, biased by bias_ref. mu is printed only with the drain current within 30% of 3.75 mA and S21 above 0 dB |
 | startup | deck | bias_ref, loaded by the LNA, from a forced zero state on a 20 us supply ramp with en high, then en cycled. settle_ns is printed only with the final current within 30% of its design value |
 | iip3 | command | rf_front two-tone transient at the code nearest 2.43 GHz, tones 10 MHz apart at -30 dBm each |
-| model | command | Block runs of the DAC, the extracted resonator core, the coils and the LNA, the model fitted to them and run over every code, and the front end's AC at the three codes whose model centres lie nearest 2.36, 2.43 and 2.50 GHz |
+| model | command | Block runs of the DAC, the extracted resonator core in the RF mode, the coils and the LNA, the model fitted to them and run over every code, and the front end's AC at every code. It prints the centre error at the three codes whose model centres lie nearest 2.36, 2.43 and 2.50 GHz, and the largest in MHz over the codes whose transistor centres lie from 2.33 to 2.53 GHz |
 | logic | command | Icarus testbench of the sequencer's RTL around a behavioural bias reference, and a reset test that counts unknown values on ready, with no corners |
 | flow | command | The kit's stock OpenROAD flow on the sequencer (flow/config.mk), routed, then timed at the slow Liberty for setup and the fast one for hold with a 5% derate, with the routing DRC and antenna violations counted, with no corners |
 
 The centre of a code is the midpoint of the two -3 dB edges of S21 around its peak, and gain is S21 at that centre. Rejection is taken 300 MHz either side of the centre, below the passband peak. The noise figure is referred to 290 K with noiseless 50 ohm source and load resistors. Settling is the last time after the en edge (or after the supply reaches 90%) at which the output envelope lies more than 1 dB from the AC gain at 2.40 GHz of the same code, corner and loads. Ready moves by up to one clock period with the phase of the release against the clock, so `ready_ns` is the latest ready time over that phase and `ready_margin_ns` is the earliest ready time less the settling time, both derived from the simulated release.
 
-The wake transient needs far more CPU than its budget, because every step of the 2.4 GHz tone evaluates some 400 PSP devices, 143 of them in the DAC and 205 in the extracted cores, where every finger is a device of its own. The wake deck therefore runs at reltol 1e-3 with a step of a sixteenth of the carrier period. Its tone gain after ready then lies 0.1 dB under the AC gain at typical.
+Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). They take no mismatch samples, except startup, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt the wake bench's AC reference lies 0.53 dB above (5.65 against 5.12 dB at code 17) against the tune bench's RF-mode S21 at 2.40 GHz at the same code. The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
 
 ## 9. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds no row, because every row of the specification has its bench and is met at every corner it names, and every part and fault is built.
+`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds no row, because every row of the specification and of the project has its bench and is met at every corner it names, and every part and fault is built. Two design targets beyond the rows stay open: a wake case takes more than the plan's 600 CPU s a corner (section 7, design note 4.5), and the supply detector's trip point reaches 1.07 V at ss, 85 C with fast resistors (design note 3.11).
 
 Four faults are planted, each a patch in tests/faults that signoff applies to a copy of the project.
 
@@ -286,4 +298,4 @@ Four faults are planted, each a patch in tests/faults that signoff applies to a 
 
 ## 10. Documents
 
-doc/datasheet.rst is the macro's datasheet. doc/design_review.rst holds the faults found in the plan before design and in the first-cut circuit, the fix each got and the figure or run that covers it. doc/design_notes.rst holds the design failures met while building and drawing, each with its cause and fix, and the crossing runs. doc/records holds the model's calibration and passband records, written by tools/records.py with the log of their run.
+doc/datasheet.rst is the macro's datasheet. doc/design_review.rst holds the faults found in the plan before design, in the first-cut circuit and in the built macro (D1 to D6), the fix each got and the figure or run that covers it. doc/design_notes.rst holds the design failures met while building and drawing, each with its cause and fix, the crossing runs and the sweep of every corner combination. doc/records holds the model's calibration and passband records, written by tools/records.py with the log of their run, and the sweep record doc/records/sweep.csv, written by tools/results_table.py.
