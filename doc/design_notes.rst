@@ -292,9 +292,9 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    the whole 40 ohm. In the extracted core every finger is an instance of its
    own with its own 40 ohm, about 8 ohm a sub-bank, which is still above the
    15 to 20 ohm a finger that a silicided gate 2.8 um wide and contacted at one
-   end has. tools/rfmode_bound.sh reruns the tune bench on the netlists of a
+   end has. A script outside CI, since replaced by the tune bench itself, reran the tune bench on the netlists of a
    sign-off run with rfmode=1 on every MOS finger of the extracted
-   resonator_core (``make rfmode``). Run on the sign-off run of commit
+   resonator_core. Run on the sign-off run of commit
    64c187a, it gave the figures below, and every tune row holds at every
    corner under the bound.
 

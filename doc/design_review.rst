@@ -188,7 +188,7 @@ break. The table gives the fix as built and the run that covers it.
        to 8.27 dB at ss_hot. On the extracted core, where each finger has its
        own, every tune row holds at every corner (upper rejection 10.82 dB and
        gain 3.78 dB at ss_hot, coverage 14.04 MHz at ss_cold).
-     - make rfmode, design note 2.8
+     - the tune rows in the RF mode since D1, design note 2.8
    * - C5
      - The macro benches were never run at the crossings.
      - medium
