@@ -50,9 +50,11 @@ XCf replica vss cap_cmim w=36.5u l=36.5u
 
 * 20 kohm to the gate, tau near 90 ns with the 4.4 pF on the gate
 XR1 replica gate vss rppd w=0.5u l=38.6u b=0
-* pre-charge switch, shorts R1 while pchg is high
-XM4 replica pchg gate vss sg13_lv_nmos w=2u l=0.13u ng=1
-+ ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* Pre-charge switch, shorts R1 while pchg is high. It is 0.5 um wide,
+* because at 2 um its on-resistance into XCf loaded the gate and held the
+* gain 1.4 dB low at ff_hot until the pulse ended.
+XM4 replica pchg gate vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ ad=0.17p as=0.17p pd=1.68u ps=1.68u
 
 * ----------------------------------------------------------------------------
 * Cascode gate bypass

@@ -11,7 +11,7 @@ set main_nf       25
 set main_blocks   3
 set replica_nf    1
 set replica_count 2
-set switch_w      2.0
+set switch_w      0.5
 set input_cap     51.6
 set bypass_cap    51.6
 set filter_cap    36.5
@@ -78,7 +78,11 @@ set mos [list w $finger_w l $gate_l conn_gates 1 doports 0]
 device lna_core_main    sg13_lv_nmos [concat $mos nf $main_nf botc 0 viasrc 0 viadrn 0]
 device lna_core_replica sg13_lv_nmos [concat $mos nf $replica_nf topc 0 botc 1]
 device lna_core_rcasc   sg13_lv_nmos [concat $mos nf $replica_nf botc 0]
-device lna_core_switch  sg13_lv_nmos [list w $switch_w l $gate_l nf 1 conn_gates 1 botc 0 doports 0]
+# The switch's source and drain get their vias below the device instead of
+# on its columns, because at 0.5 um width the column metal2 comes within
+# 0.19 um of the gate contact's.
+device lna_core_switch  sg13_lv_nmos [list w $switch_w l $gate_l nf 1 conn_gates 1 botc 0 doports 0 \
+                                          viasrc 0 viadrn 0]
 foreach {name size} [list input $input_cap bypass $bypass_cap filter $filter_cap \
                           match $match_cap extra $extra_cap] {
     device lna_core_cap_$name cap_cmim [list w $size l $size doports 0]
@@ -270,6 +274,11 @@ set switch_y  -3.0
 place lna_core_switch $switch_x $switch_y
 set switch_drain  [expr {$switch_x - $pitch / 2.0}]
 set switch_source [expr {$switch_x + $pitch / 2.0}]
+foreach column [list $switch_drain $switch_source] {
+    rect m1   [expr {$column - 0.15}] [expr {$switch_y - 0.55}] [expr {$column + 0.15}] [expr {$switch_y + 0.0}]
+    rect via1 [expr {$column - 0.1}]  [expr {$switch_y - 0.44}] [expr {$column + 0.1}]  [expr {$switch_y - 0.16}]
+    rect m2   [expr {$column - 0.14}] [expr {$switch_y - 0.55}] [expr {$column + 0.14}] [expr {$switch_y - 0.02}]
+}
 rect via2 [expr {$switch_drain - 0.1}]  [expr {$switch_y - 0.44}] [expr {$switch_drain + 0.1}]  [expr {$switch_y - 0.16}]
 rect via2 [expr {$switch_source - 0.1}] [expr {$switch_y - 0.44}] [expr {$switch_source + 0.1}] [expr {$switch_y - 0.16}]
 rect m3 $rail_replica [expr {$switch_y - 0.5}] [expr {$switch_drain + 0.1}] [expr {$switch_y - 0.1}]
