@@ -22,7 +22,9 @@ XMP2 ibias  pref vddb vddb sg13_lv_pmos w=40u l=1u ng=4
 XMP3 ibias2 pref vddb vddb sg13_lv_pmos w=40u l=1u ng=4
 + ad=7.6p as=10.6p pd=41.52u ps=62.12u
 
-Rpchg pchg 0 1k
+* pre-charge switch, off unless the last case turns it on
+.param pchg_on = 0
+Vpchg pchg 0 {pchg_on * vdd}
 
 * ----------------------------------------------------------------------------
 * S-parameter copy
@@ -79,5 +81,12 @@ let nf_2360_db = nf[0]
 let nf_2430_db = nf[1]
 let nf_2500_db = nf[2]
 print nf_2360_db nf_2430_db nf_2500_db
+
+* gain with the pre-charge switch on, as during the pulse at wake-up
+alterparam pchg_on = 1
+reset
+sp lin 1 2.43e9 2.43e9
+let s21_pchg_2430_db = db(s_2_1)
+print s21_pchg_2430_db
 .endc
 .end

@@ -210,6 +210,26 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    edge, a single finger on its own diffusion, matters more to the current
    ratio than M1's two edge fingers out of 75. They are not drawn.
 
+1.16 Pre-charge switch loading the gate
+   In the en-edge wake runs at ff_hot the tone gain sat 1.4 dB under its
+   final value until the pre-charge pulse ended at about 335 ns, so the
+   settling time there was the pulse's length. The pre-charge level was not
+   the cause, because the switch joins the gate to the replica node and R1
+   carries no DC current. The switch's on-resistance, with XCf behind it,
+   loaded the gate at 2.4 GHz. With pchg held high, the LNA's S21 at
+   2.43 GHz fell by 1.45 dB at ff_hot and 0.32 dB at tt with the 2 um
+   switch (a copy of the lna_ac deck on the extracted core of d3e975c). The
+   switch is now 0.5 um wide, and the lna_ac bench gives a fall of 0.33,
+   0.06 and 0.00 dB at ff_hot, tt and ss_cold (s21_pchg_2430_db against
+   s21_2430_db, extracted core of 925c542). The en-edge wake runs on that
+   core settled in 91.8 ns at ff_hot, 180.8 ns at tt and 378.0 ns at
+   ss_cold, against 315 and 344.5 ns at ff_hot and ss_cold before. At
+   ss_cold the narrow switch conducts in weak inversion at about 70 kohm,
+   so the gate follows the replica through R1 alone, 34 ns later than with
+   the 2 um switch and 622 ns inside the limit. The generator's source and
+   drain metal2 at 0.5 um width comes within 0.19 um of its gate contact's,
+   so the layout places the switch's Via1 and Metal2 below the device.
+
 2. Resonator and tuning DAC
 ---------------------------
 
