@@ -68,6 +68,12 @@ if ok_ramp gt 0 and low_dip gt 0 and ok_end gt 0 and v_dip lt vtop
   print dip_v
 end
 
+* hysteresis, from the two figures above
+if ok_ramp gt 0 and v_ramp lt vtop and low_dip gt 0 and ok_end gt 0 and v_dip lt vtop
+  let hysteresis_mv = 1000 * (v_ramp - v_dip)
+  print hysteresis_mv
+end
+
 * ----------------------------------------------------------------------------
 * 1 ms ramp
 * ----------------------------------------------------------------------------

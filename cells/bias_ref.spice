@@ -126,37 +126,85 @@ XMK5 detb_n  detb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1
 XMK6 detb_n  detb   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
 
 * ----------------------------------------------------------------------------
-* Supply detector, trips at 0.93 to 1.07 V
+* Supply detector, bandgap comparison of the supply
 * ----------------------------------------------------------------------------
-* The trip point is the gate voltage of XMV1 plus a PTAT drop, and owes
-* nothing to the reference current. XMV5 reads sup_a against a quarter of
-* XMV1's current, so it wins once XRV3 carries about ln(4) n Vt. XMV5 is one
-* 4 um finger against XMV1's 16 um fingers on purpose: its higher threshold
-* adds an offset that does not grow with temperature. The chain's resistor
-* ratio scales both parts up to the supply. The trip point still follows
-* the NMOS threshold, so it is lowest at tt and fast corners and highest
-* at ss and 85 C with fast resistors.
-XRV1  vdd   sup_h vss   rppd w=0.5u l=2.9u b=0    $ 1.5 kohm, shorted by XMV8 once the supply is good
-XRV2  sup_h sup_a vss   rppd w=0.5u l=226.5u b=0  $ 118 kohm, sets the PTAT part of the trip point
-XRV3  sup_a sup_b vss   rppd w=0.5u l=30.8u b=0   $ 16 kohm, ln(4) n Vt at 3 uA
-XRV4  sup_a sup_f vss   rppd w=0.5u l=769u b=0    $ 400 kohm, scales the gate voltage by 1.33
-XMV1  sup_b sup_b sup_f vss sg13_lv_nmos w=64u l=1u ng=4 ad=10.9p as=16.3p pd=66.7u ps=100u   $ deep weak inversion at 3 uA
-XMV2  sup_m sup_b sup_f vss sg13_lv_nmos w=16u l=1u      ad=5.44p as=5.44p pd=32.7u ps=32.7u   $ quarter of XMV1, one of its fingers
-XMV3  sup_m sup_m vdd   vdd sg13_lv_pmos w=2u  l=2u      ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ unit mirror, long for matching
-XMV4  sup_s sup_m vdd   vdd sg13_lv_pmos w=2u  l=2u      ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ same as XMV3
-XMV5  sup_s sup_a sup_f vss sg13_lv_nmos w=4u  l=1u      ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ sixteenth of XMV1 in a narrow finger
-XMV6  sup_f en_i  vss   vss sg13_lv_nmos w=2u  l=0.13u   ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ footer, opens the chain in power-down
-XMV7  sup_s en_i  vdd   vdd sg13_lv_pmos w=0.5u l=0.13u  ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds sup_s high in power-down
+* Two pnpMPA branches hang from the detector's rail sup_v. The tap sup_a is
+* 0.95 of the emitter voltage of XQV1, and sup_b weights the supply by about
+* a fifth against the emitter of the sixteen-fold XQV2 bank. The comparator
+* sees sup_b pass sup_a when the supply is near 0.77 VBE plus a multiple of
+* the emitter difference, which holds flat in temperature, and the
+* comparison sees the supply with a gain of about 0.17, so its input offset
+* is multiplied by six. Below the bipolar conduction both taps are plain
+* dividers and sup_a sits above sup_b, so a low supply reads low.
+*
+* The upper parts of XRV4 and XRV7 are drawn over an n-well tied to sup_v.
+* Their substrate capacitance then drags sup_b down with a falling supply,
+* which offsets the lag of the megohm branch and of the comparator on a
+* fast dip, and leaves an en edge, where the supply does not move, alone.
+XRV1  sup_v sup_e vss   rppd w=0.5u l=248.5u b=0    $ 126 kohm, feeds XQV1 at about 2 uA
+XRV2  sup_e sup_a vss   rppd w=0.5u l=104.1u b=0    $ 53 kohm, sets sup_a at 0.95 of the emitter voltage
+XRV3  sup_a sup_h vss   rppd w=0.5u l=1823.9u b=0   $ 926 kohm, lower leg of the emitter divider
+XRV8  sup_h vss   vss   rppd w=0.5u l=100u b=0      $ 51 kohm, shorted by XMV10 for the hysteresis
+XQV1  vss   vss   sup_e pnpMPA a=2p p=6u            $ unit emitter, sixteen times the density of the bank
+XRV4  sup_v sup_k sup_v rppd w=0.5u l=487.5u b=0    $ 248 kohm over the n-well, upper part of the supply leg
+XRV5  sup_k sup_b vss   rppd w=0.5u l=263u b=0      $ 134 kohm, rest of the supply leg
+XRV6  sup_b sup_f vss   rppd w=0.5u l=200.1u b=0    $ 102 kohm, sets the supply weight of sup_b
+XRV7  sup_f sup_j sup_v rppd w=0.5u l=2600u b=0     $ 1.32 Mohm over the n-well, upper part of the ground leg
+XRV9  sup_j vss   vss   rppd w=0.5u l=650.5u b=0    $ 330 kohm; the whole leg keeps sup_b under sup_a at low supply
+XQV2A vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2B vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2C vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2D vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2E vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2F vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2G vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2H vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2I vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2J vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2K vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2L vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2M vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2N vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2O vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XQV2P vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
+XCV1  sup_b sup_v cap_cmim w=4u l=4u                $ 24 fF, lets sup_b follow a supply step
+XMV10 sup_h sup_ok vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ lowers sup_a by about 2 mV once the supply is good
 XW13  sup_a vss   cparasitic c=3f
-XW14  sup_s vss   cparasitic c=2f
+XW14  sup_b vss   cparasitic c=3f
 
-XMV9  sup_ok sup_s  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
-XMV10 sup_ok sup_s  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
-XMV11 sup_n  sup_ok vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
-XMV12 sup_n  sup_ok vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
+* rail
+* In power-down XMV18 alone feeds sup_v with under 1 uA, which keeps the
+* emitters and taps near their working point with sup_a above sup_b. After
+* an en edge the branches then settle in 50 to 120 ns, ahead of the current
+* detectors, and never pass through a state that reads good.
+XMV1  sup_v enb   vdd   vdd sg13_lv_pmos w=4u   l=0.13u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ header, a few mV at 7 uA
+XMV18 sup_v vss   vdd   vdd sg13_lv_pmos w=0.5u l=20u   ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ keep-alive, long for under 1 uA in power-down
 
-* hysteresis, about 5 mV
-XMV8  vdd sup_n sup_h vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ small against XRV1's 1.5 kohm
+* comparator
+XRV10 sup_t sup_u vss   rppd w=0.5u l=500u b=0      $ 254 kohm tail, about 2 uA and flat above the trip
+XMV4  sup_u en_i  vss   vss sg13_lv_nmos w=2u  l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ opens the tail in power-down
+XMV5  sup_c sup_a sup_t vss sg13_lv_nmos w=16u l=4u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u   $ 64 um2 for 0.5 mV offset, weak inversion for speed
+XMV6  sup_d sup_b sup_t vss sg13_lv_nmos w=16u l=4u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u   $ same as XMV5
+XMV7  sup_d sup_d sup_v sup_v sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u   $ wide and short, leaves the pair 0.1 V at ss and -20 C
+XMV8  sup_c sup_d sup_v sup_v sg13_lv_pmos w=16u l=1u ng=4 ad=2.72p as=4.08p pd=17.4u ps=26u   $ same as XMV7
+XW15  sup_c vss   cparasitic c=2f
+
+* The second stage compares the currents of copies from sup_c and sup_d, so
+* it switches where the first stage balances. Its sup_c copy is 1.5 times
+* wider, so an undecided or starved first stage reads low.
+XMV11 sup_r sup_c sup_v sup_v sg13_lv_pmos w=6u  l=0.5u ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ 1.5 times XMV2, the skew toward low
+XMV2  sup_g sup_d sup_v sup_v sg13_lv_pmos w=4u  l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ quarter of XMV7's aspect, about 0.3 uA
+XMV3  sup_r sup_r vss   vss   sg13_lv_nmos w=1u  l=1u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ unit mirror
+XMV12 sup_g sup_r vss   vss   sg13_lv_nmos w=1u  l=1u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ same as XMV3
+XMV13 sup_g enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds sup_g low in power-down
+XW16  sup_g vss   cparasitic c=2f
+
+* The first inverter is skewed toward a high sup_n, because between 0.45 V
+* and the start of the comparator sup_g sits half way.
+XMV14 sup_n  sup_g  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ short, so weak in subthreshold
+XMV15 sup_n  sup_g  vdd vdd sg13_lv_pmos w=2u   l=0.5u  ad=0.68p as=0.68p pd=4.68u ps=4.68u   $ wide and long, strong at a low supply
+XMV16 sup_ok sup_n  vss vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ minimum inverter
+XMV17 sup_ok sup_n  vdd vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
 
 * bias_ok = nor(deta_n, detb_n, sup_n)
 XMK3 bias_ok deta_n vss  vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ nor gate, small
