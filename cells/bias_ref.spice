@@ -126,7 +126,7 @@ XMK5 detb_n  detb   vss   vss sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1
 XMK6 detb_n  detb   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ twice the NMOS width
 
 * ----------------------------------------------------------------------------
-* Supply detector, bandgap comparison of the supply
+* Supply detector, rises at 0.96 to 0.99 V
 * ----------------------------------------------------------------------------
 * Two pnpMPA branches hang from the detector's rail sup_v. The tap sup_a is
 * 0.95 of the emitter voltage of XQV1, and sup_b weights the supply by about
@@ -140,17 +140,17 @@ XMK6 detb_n  detb   vdd   vdd sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2
 * The upper parts of XRV4 and XRV7 are drawn over an n-well tied to sup_v.
 * Their substrate capacitance then drags sup_b down with a falling supply,
 * which offsets the lag of the megohm branch and of the comparator on a
-* fast dip, and leaves an en edge, where the supply does not move, alone.
+* fast dip.
 XRV1  sup_v sup_e vss   rppd w=0.5u l=248.5u b=0    $ 126 kohm, feeds XQV1 at about 2 uA
 XRV2  sup_e sup_a vss   rppd w=0.5u l=104.1u b=0    $ 53 kohm, sets sup_a at 0.95 of the emitter voltage
 XRV3  sup_a sup_h vss   rppd w=0.5u l=1823.9u b=0   $ 926 kohm, lower leg of the emitter divider
 XRV8  sup_h vss   vss   rppd w=0.5u l=100u b=0      $ 51 kohm, shorted by XMV10 for the hysteresis
-XQV1  vss   vss   sup_e pnpMPA a=2p p=6u            $ unit emitter, sixteen times the density of the bank
+XQV1  vss   vss   sup_e pnpMPA a=2p p=6u            $ unit emitter against the sixteen of the bank
 XRV4  sup_v sup_k sup_v rppd w=0.5u l=487.5u b=0    $ 248 kohm over the n-well, upper part of the supply leg
 XRV5  sup_k sup_b vss   rppd w=0.5u l=263u b=0      $ 134 kohm, rest of the supply leg
 XRV6  sup_b sup_f vss   rppd w=0.5u l=200.1u b=0    $ 102 kohm, sets the supply weight of sup_b
 XRV7  sup_f sup_j sup_v rppd w=0.5u l=2600u b=0     $ 1.32 Mohm over the n-well, upper part of the ground leg
-XRV9  sup_j vss   vss   rppd w=0.5u l=650.5u b=0    $ 330 kohm; the whole leg keeps sup_b under sup_a at low supply
+XRV9  sup_j vss   vss   rppd w=0.5u l=650.5u b=0    $ 330 kohm, rest of the ground leg
 XQV2A vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
 XQV2B vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
 XQV2C vss   vss   sup_f pnpMPA a=2p p=6u            $ one of sixteen units of the bank
@@ -193,7 +193,7 @@ XW15  sup_c vss   cparasitic c=2f
 * it switches where the first stage balances. Its sup_c copy is 1.5 times
 * wider, so an undecided or starved first stage reads low.
 XMV11 sup_r sup_c sup_v sup_v sg13_lv_pmos w=6u  l=0.5u ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ 1.5 times XMV2, the skew toward low
-XMV2  sup_g sup_d sup_v sup_v sg13_lv_pmos w=4u  l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ quarter of XMV7's aspect, about 0.3 uA
+XMV2  sup_g sup_d sup_v sup_v sg13_lv_pmos w=4u  l=0.5u ad=1.36p as=1.36p pd=8.68u ps=8.68u   $ half of XMV7's aspect, about 0.4 uA
 XMV3  sup_r sup_r vss   vss   sg13_lv_nmos w=1u  l=1u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ unit mirror
 XMV12 sup_g sup_r vss   vss   sg13_lv_nmos w=1u  l=1u   ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ same as XMV3
 XMV13 sup_g enb   vss   vss   sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u   $ holds sup_g low in power-down
