@@ -79,7 +79,7 @@ space         := $(empty) $(empty)
 
 sweep: build
 	status=0; \
-	signoff sim benches/sweep.toml startup powerdown stability --samples 0 \
+	signoff sim benches/sweep.toml startup powerdown stability supply --samples 0 \
 	    --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) --out build/signoff/sweep || status=1; \
 	signoff sim benches/sweep.toml tune --samples 0 \
 	    --corner $(subst $(space),$(comma),$(strip $(SPAN_ENDS))) --out build/signoff/sweep_tune || status=1; \
