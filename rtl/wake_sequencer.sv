@@ -8,13 +8,14 @@ module wake_sequencer (
   output logic ready
 );
 
-  // Periods counted after the release. bias_ok rises 85 to 135 ns after
-  // the en edge over the corners, crossings and mismatch samples of the
-  // startup bench, and ready must rise after 850 ns and before 1200 ns.
-  // Two release stages and the clock phase put ready 29 to 30 periods of
-  // 31.25 ns after bias_ok, so 991 to 1073 ns after en, which leaves about
-  // 130 ns of margin on either side.
-  localparam int unsigned COUNT = 27;
+  // Periods counted after the release. bias_ok rises 72 to 154 ns after
+  // the en edge at the corners, and up to about 280 ns after a 100 ns
+  // supply ramp at ss_cold, where the supply detector starts from zero. The
+  // gain settles within 380 ns, and ready must rise before 1200 ns. Two
+  // release stages and the clock phase put ready 26 to 27 periods of
+  // 31.25 ns after bias_ok, so 885 to 998 ns after en and about 1030 ns
+  // after the ramp at ss_cold.
+  localparam int unsigned COUNT = 24;
   localparam int unsigned WIDTH = $clog2(COUNT + 1);
 
   // clock gate

@@ -6,10 +6,10 @@
 module logic_tb;
 
   localparam realtime PERIOD  = 31.25;
-  localparam int      COUNTED = 27;
+  localparam int      COUNTED = 24;
 
   // Two release stages and the output register follow the counted periods,
-  // so ready rises on the 30th rising clock edge after the release.
+  // so ready rises on the 27th rising clock edge after the release.
   localparam int READY_EDGE = COUNTED + 3;
 
   // ----------------------------------------------------------------------------
