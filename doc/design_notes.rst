@@ -460,14 +460,17 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    to 1.039 V on a 20 us ramp, 0.924 to 1.037 V on a 1 ms ramp and 0.910 to
    1.024 V through a dip to 0.7 V (schematic bias_ref, extracted LNA).
 
-3.11 Trip point of the supply detector (open)
+3.11 Trip point of the first supply detector
    The trip point follows the NMOS threshold, so over the 80 corner
    combinations of the sweep it spans about 0.82 V (ff, -20 C) to 1.07 V
    (ss, 85 C, fast resistors). At the high end bias_ok rises only 11 mV
    below the lowest specified supply, and no mismatch sample was run there.
    A trip point set by device thresholds spreads about 8% either way, so a
    detector that rises below 1.07 V and falls above 0.9 V at every
-   combination needs a reference of its own, which bias_ref does not have.
+   combination needs a reference of its own, which bias_ref did not have.
+   With the kit's mismatch libraries at ss_hot, 2 of 16 samples never
+   tripped at 1.08 V, and at ff_hot 4 of 16 gave a dip figure under 0.9 V.
+   The detector was replaced by the pnp comparison of note 3.17.
 
 3.12 Detector tuned on unequal finger widths
    The first tuning drew the detector's devices as single fingers of 4, 16
@@ -501,6 +504,135 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
 3.16 Time step too small on the 1 ms ramp
    At ss, 85 C with fast resistors the supply bench's transient stopped at
    the detector's trip point. The bench uses gear integration.
+
+3.17 Supply detector on a pnp comparison
+   The detector compares two taps of a network of pnpMPA emitters and rppd
+   legs on a rail of its own (sup_v). sup_a is 0.95 of the emitter voltage
+   of XQV1, one unit device. sup_b weighs the supply by about a fifth
+   against the emitter of a bank of sixteen units. The taps cross where the
+   supply is about 0.77 VBE plus a multiple of the emitter difference,
+   which is flat in temperature and lies below the bandgap voltage. A
+   divided supply compared with a bandgap voltage would trip at 1.2 V or
+   more. The comparison sees the supply with a gain of about 0.17, so the
+   comparator's offset reaches the trip six times larger, and its input
+   pair is 64 um2 a side. Below bipolar conduction both taps are resistive
+   dividers with sup_a above sup_b, so a low supply or an unstarted
+   detector reads low. The comparator is off in power-down, and a
+   0.5/20 um PMOS keeps the rail near 0.6 V so that the branches start
+   near their working point.
+
+   A copy of the cell with a meter in its rail gave a detector current of
+   6.5, 4.3, 5.4 and 9.5 uA at tt, ss_cold, ss_hot and ff_hot, and 0.80,
+   0.62, 0.49 and 0.97 uA in power-down. After an en edge with the supply
+   up, sup_n falls 53 to 105 ns after en, before the current detectors
+   (71 to 151 ns), so bias_ok rises when it did before, 72 to 154 ns after
+   en at the five corners. From a 100 ns supply ramp the detector starts
+   from zero and decides about 280 ns after the ramp at ss_cold, after the
+   current detectors (note 3.20).
+
+3.18 Rising trip with pnpMPA's saturation current scaled
+   The kit's hbt corners scale pnpMPA's saturation current by 0.87 and 1.13
+   only, and its mismatch library gives pnpMPA no draw, so the simulated
+   trip spreads less than silicon will. benches/hbt_spread.toml scales each
+   corner's value of sgp_mpa_is by 0.5 and 2 (``make hbt``), and its vbe
+   bench shows that the override reaches the model. VBE at 1 uA moves by
+   -22 and +18 mV. The supply bench's figures are below (schematic bias_ref,
+   extracted LNA).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - VBE nominal, x0.5, x2 (mV)
+        - x0.5: 20 us, 1 ms, dip (V)
+        - x2: 20 us, 1 ms, dip (V)
+      * - tt
+        - 737.6, 755.8, 719.4
+        - 0.984, 0.977, 0.931
+        - 0.956, 0.948, 0.901
+      * - ss_hot
+        - 643.2, 664.9, 621.5
+        - 0.994, 0.985, 0.938
+        - 0.961, 0.952, 0.904
+      * - ff_hot
+        - 640.8, 662.5, 619.1
+        - 0.996, 0.987, 0.939
+        - 0.963, 0.954, 0.905
+      * - ss_cold
+        - 812.2, 827.5, 796.8
+        - 0.986, 0.979, 0.938
+        - 0.959, 0.952, 0.910
+
+   Every trip stays in the window, with 4 mV to spare at the high end and
+   1 mV at the low end.
+
+3.19 Static hysteresis under 15 mV at the hot corners (open)
+   On 400 us ramps the rising trip lies from 0.9625 to 0.971 V and the
+   falling trip from 0.9466 to 0.9582 V, so the static hysteresis is 15.9,
+   17.8, 12.4, 12.9 and 17.8 mV at tt, ss_cold, ss_hot, ff_hot and
+   ss_cold_fastpass, and 18.5 mV at ff, -20 C. The row bias_ok_hysteresis
+   takes the rising trip on the 20 us ramp less the dip figure, 46 to
+   58 mV, which adds the detector's lag on the dip's 1 us edge. Each
+   millivolt of static hysteresis costs about one of the dip figure, whose
+   worst value over the sweep lies 6 mV above 0.90 V, so the static
+   hysteresis is left at 12.4 mV. The hysteresis switch XMV10 shorts a
+   51 kohm segment of the emitter divider.
+
+3.20 Ready after a supply ramp with the new detector
+   With the count at 27 periods, ready_time_ramp rose from 1064.7 to
+   1128.3 ns at ss_cold, because on the 100 ns supply ramp the detector
+   decides after the current detectors. The count is now 24 periods, which
+   keeps about 170 ns under 1200 ns there. The gain settles within 380 ns
+   at every corner, so ready still rises more than 500 ns after it.
+
+3.21 Detector that read good at a low supply
+   Four cuts of the detector read good below the trip. With no ground leg
+   on the bank's emitter, sup_b sat at the supply while sup_a was divided,
+   until the pnp devices conducted. Between 0.45 and 0.6 V both first-stage
+   outputs sat together, and a second stage with a fixed sink let the sink
+   win. An inverter skewed by a long NMOS was weaker than intended at ss,
+   -20 C and 0.5 V, because the short PMOS had the higher threshold.
+   Capacitive leads on the mirror node and on the emitters read good for up
+   to 200 ns after an en edge at 0.90 V. The bank now has its ground leg,
+   the second stage compares copies of both first-stage nodes with a 1.5
+   times skew toward low, the sup_n inverter has a long PMOS and a short
+   NMOS, and the capacitive leads were removed. An en edge at 0.90 and
+   0.93 V never takes bias_ok high at six corners, nor at 0.93 V with 8
+   mismatch samples at ss_hot and ff_hot.
+
+3.22 Comparator headroom at ss, -20 C
+   With the inputs near 0.76 V and a 2 um long PMOS mirror, the input pair
+   kept under 0.1 V at ss, -20 C, and the trip rose by up to 25 mV at fs and
+   ss, -20 C. A 16/1 um mirror and a 16/4 um pair restored the headroom.
+
+3.23 Detector lag on the dip
+   A 3.4 Mohm ground leg carried about 0.65 pF of substrate capacitance,
+   with a mode of 200 to 300 ns, and a comparator at about 1 uA took 100 to
+   150 ns to leave the rail. bias_ok then stayed high down to 0.7 V, or rose
+   again at the bottom of the dip. The legs were halved, their upper parts
+   lie over an n-well tied to sup_v, a 24 fF cmim joins sup_b to sup_v, and
+   the comparator runs its pair in weak inversion on a 2 uA resistor tail
+   with a 0.4 uA second stage. A one-shot that held bias_ok low after a
+   dip retriggered on its own node and was dropped.
+
+3.24 Hysteresis that moved the low-supply margin
+   Shorting 270 um of the emitter divider moved sup_a by 10 mV at 0.6 V,
+   against a 12 mV margin there, and switching the first stage's current
+   gave 21 to 42 mV of hysteresis over the corners. A switched 100 um
+   segment replaced both.
+
+3.25 Start of the detector from zero and its power-down
+   With the rail off in power-down, sup_b and the bank's emitter took 150
+   to 300 ns to settle after an en edge, later than the current detectors.
+   The keep-alive PMOS brings that to 53 to 105 ns for under 1 uA. A
+   power-down pull-up on the output forward-biased the PMOS drains on sup_v
+   and drew 4 uA, so the output is high when the supply is good, held low
+   in power-down, and the tail has a footer of its own.
+
+3.26 Emitter voltage in a scratch subcircuit
+   In scratch subcircuits with a .param line of their own, the pnpMPA
+   emitter sat at 0.41 V in place of 0.75 V. The cause was not found. The
+   cell has no such line, and the vbe bench reads 737.6 mV at 1 uA at tt.
 
 4. Benches
 ----------

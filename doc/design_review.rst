@@ -278,3 +278,58 @@ named here is the run of README section 2.
        stability at all 80 combinations of process, supply, temperature and
        passives, and tune at the 32 that push the span's ends.
      - make sweep, doc/records/sweep.csv, design note 5.1
+
+5. Findings on the supply detector and the records
+--------------------------------------------------
+
+A review of the built macro with mismatch samples at the slow and fast hot
+corners, corner combinations outside the sign-off and independent runs of
+the tune and wake figures gave three cases. The table gives the fix as
+built and the run that covers it. The sign-off run named here is the run of
+README section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - S1
+     - With 16 mismatch samples at ss_hot, bias_ok never rose at 2 of them
+       once the supply had reached 1.08 V, so ready would never rise. At ss,
+       85 C with fast resistors 5 of 16 never tripped, and at ff_hot 4 of 16
+       gave a dip figure under 0.9 V. The trip point followed the NMOS
+       threshold.
+     - high
+     - A detector that compares two taps of a pnpMPA network against the
+       supply, flat in temperature and below the bandgap voltage, with a
+       64 um2 comparator pair (design note 3.17). Rows hold the rising trip
+       at 1.00 V or less and the hysteresis at 15 mV or more at every
+       corner, and the rising trip and the dip with 8 samples at ss_hot and
+       ff_hot. The trip with pnpMPA's saturation current scaled by 0.5 and
+       2 is design note 3.18, and the static hysteresis, 12.4 mV at ss_hot,
+       is open in design note 3.19. The count after the release went from
+       27 to 24 periods (design note 3.20). A planted fault ties the body of
+       the detector's ground leg to vss.
+     - supply rows at every corner and sample in the sign-off run, make
+       sweep (doc/records/sweep.csv), make hbt, fault supply_ground_leg
+   * - S2
+     - The README and the datasheet were written from the run of an earlier
+       commit whose main configuration ended in SIGNOFF FAIL.
+     - medium
+     - Every figure of the README and the datasheet is written from the
+       sign-off run of README section 2, which ended in SIGNOFF PASS on every
+       configuration.
+     - README section 2, datasheet sections 5, 6 and 8
+   * - S3
+     - At ff_hot the tone gain sat 1.4 dB under its final value until the
+       pre-charge pulse ended, so the settling time there was the pulse's
+       length.
+     - low
+     - The pre-charge level was right. The switch's on-resistance loaded the
+       gate at RF, and the switch is now 0.5 um wide (design note 1.16).
+     - wake.settle_ns at every corner in the sign-off run, lna_ac bench
+       (s21_pchg_2430_db)
