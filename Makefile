@@ -16,7 +16,7 @@ TYPICAL       := tune wake wake_ramp powerdown stability startup iip3 model logi
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS     := ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_fastpass,ff_hot_slowpass
 
-.PHONY: all build venv logic layout model typical crossings sweep records plots test check clean
+.PHONY: all build venv logic layout model typical crossings sweep hbt records plots test check clean
 
 all: build typical
 
@@ -86,6 +86,15 @@ sweep: build
 	{ echo "# Written by tools/results_table.py --sweep from make sweep at $$(git rev-parse --short HEAD)"; \
 	  $(PYTHON) tools/results_table.py --sweep build/signoff/sweep build/signoff/sweep_tune; } > doc/records/sweep.csv; \
 	exit $$status
+
+# Supply detector at four corners and with pnpMPA's saturation current at 0.5
+# and 2 times each one's value, outside CI, under a minute on 8 cores
+HBT_CORNERS := $(shell sed -n 's/^name *= *"\([a-z_]*_is_[a-z]*\)"/\1/p' benches/hbt_spread.toml)
+
+hbt: build
+	signoff sim benches/hbt_spread.toml vbe supply --samples 0 \
+	    --corner tt,ss_hot,ff_hot,ss_cold,$(subst $(space),$(comma),$(HBT_CORNERS)) --out build/signoff/hbt_spread
+	@cat build/signoff/hbt_spread/spec/table.md
 
 # Model records at every corner and at -20, 27 and 85 C, outside CI, about 3 minutes on 2 cores
 records: build

@@ -535,9 +535,9 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    only, and its mismatch library gives pnpMPA no draw, so the simulated
    trip spreads less than silicon will. benches/hbt_spread.toml scales each
    corner's value of sgp_mpa_is by 0.5 and 2 (``make hbt``), and its vbe
-   bench shows that the override reaches the model. VBE at 1 uA moves by
-   -22 and +18 mV. The supply bench's figures are below (schematic bias_ref,
-   extracted LNA).
+   bench shows that the override reaches the model. VBE at 1 uA moves by 15
+   to 22 mV either way. The figures below are from ``make hbt`` at commit
+   46b0f6e (schematic bias_ref, extracted LNA).
 
    .. list-table::
       :header-rows: 1
