@@ -62,16 +62,16 @@ their extracted netlists.
      - 3.75 mA design current, M1 262.5 um, Lg 9.5 nH, Ls 0.96 nH, Ld 6.4 nH, output coil 9.3 nH
    * - resonator
      - T-shaped dual-mode resonator with MOSCAP sub-banks
-     - Arms 2 x 10 nH, stub 1.04 nH, five sub-banks of 56.5 um a node, taps 211 fF, cross-coupling 114 fF
+     - Arms 2 x 10 nH, stub 1.04 nH, five sub-banks of 0.25 um fingers, 90.6 um a node, taps 211 fF, cross-coupling 108 fF
    * - tune_dac
      - 48-unit rppd string with a 32-tap switch tree
-     - 4.0 kohm, code 0 on unit 12, code k on unit 13 + k, levels on units 7, 10, 13, 16 and 19
+     - 4.0 kohm, code 0 on unit 12, code k on unit 13 + k, levels on units 3, 8, 13, 18 and 23
    * - bias_ref
-     - Cascoded beta multiplier with start-up, pre-charge and bias_ok
-     - 330 ns pre-charge pulse, bias_ok above half the reference current
+     - Cascoded beta multiplier with start-up, pre-charge, bias_ok and a supply detector
+     - 330 ns pre-charge pulse, bias_ok above half the reference current and above a supply of about 0.97 V
    * - wake_sequencer
      - Clock gate, asynchronous clear, two-stage release, period counter
-     - 27 counted periods of the 32 MHz clock
+     - 24 counted periods of the 32 MHz clock
 
 3. Ports
 --------
@@ -143,22 +143,31 @@ The macro is specified and simulated over the conditions below.
      - 50
      -
      - ohm
-   * - Supply at which bias_ok may rise, en tied to vdd
-     - 0.9
-     -
+   * - Supply at which bias_ok rises, en tied to vdd
+     - 0.90
+     - 0.97
+     - 1.00
+     - V
+   * - Lowest supply with bias_ok high through a 5 us dip to 0.7 V
+     - 0.90
+     - 0.92
      -
      - V
 
-en may be tied to vdd on any supply ramp. A supply detector in bias_ref,
-whose trip point does not depend on the reference current, holds bias_ok low
-until the supply passes about 0.93 V at tt and drops it when the supply dips
-below that, so the sequencer cannot count before the supply is up. The
-supply bench holds that level at 0.9 V or more on ramps of 20 us and 1 ms
-and through a 5 us dip to 0.7 V at every corner, and the wake_ramp rows hold
-the wake-up limits from a 100 ns ramp. At the detector's threshold the macro already works. The
-tune bench at tt gave a net gain of 4.46 dB at 0.926 V against 4.76 dB at
+en may be tied to vdd on any supply ramp. A supply detector in bias_ref
+holds bias_ok low until the supply passes about 0.97 V and drops it when the
+supply dips below about 0.95 V, so the sequencer cannot count before the
+supply is up. Its trip is a comparison of pnpMPA emitter voltages with the
+supply, flat in temperature. The supply bench holds the rising trip from
+0.90 to 1.00 V on ramps of 20 us and 1 ms, the lowest supply with bias_ok
+high through a 5 us dip to 0.7 V at 0.90 V or more, and the difference of
+the two at 15 mV or more, at every corner and with 8 mismatch samples at
+ss_hot and ff_hot, and the wake_ramp rows hold the wake-up limits from a
+100 ns ramp. At the detector's threshold the macro already works. The tune
+bench at tt gave a net gain of 4.46 dB at 0.926 V against 4.76 dB at
 1.08 V, and at ss_hot 3.53 dB at 1.039 V against 3.65 dB at 1.08 V (worst of
-the three tuned codes, cores extracted, RF mode, runs of commit 1e0cdb4).
+the three tuned codes, cores extracted, RF mode, runs of commit 1e0cdb4,
+with the earlier detector and the same LNA and resonator).
 
 The sign-off runs every row at the five corners below. ss_cold_fastpass is a
 crossing kept as a corner because it once failed the start-up row.
@@ -245,7 +254,7 @@ With the supply in range, a rising en starts the bias reference, the DAC
 string and a 330 ns pre-charge of the LNA gate. bias_ok rises once the
 reference current passes half its value. The sequencer's clear is released
 when en and bias_ok are both high, the release passes two flip-flops, and
-ready rises after 27 further periods of the 32 MHz clock. A falling en clears
+ready rises after 24 further periods of the 32 MHz clock. A falling en clears
 the sequencer at once, so ready falls and the next en edge restarts the
 count. The clock is gated by en ahead of every flip-flop, so nothing toggles
 in power-down.
@@ -753,10 +762,12 @@ Extraction is capacitance only. About 6 to 10 ohm of wiring in the LNA's
 gate path and under 1 ohm in its source path are in no figure, which by a
 hand estimate adds 0.3 to 0.5 dB to every noise figure of section 5.
 
-The supply detector's trip point follows the NMOS threshold, from about
-0.82 V (ff, -20 C) to 1.07 V (ss, 85 C, fast resistors) over every corner
-combination. At the high end bias_ok rises only 11 mV under the lowest
-specified supply, and no mismatch sample was run there.
+The kit gives pnpMPA no mismatch draw and moves its saturation current by
+only 0.87 and 1.13 at its corners, so the supply detector's simulated spread
+is smaller than silicon's. With that current scaled by 0.5 and 2 the trip
+stays in its window with 4 mV to spare at the high end and 1 mV at the low
+end (design note 3.18). The detector's static hysteresis is 12.4 mV at
+ss_hot, under the plan's 15 mV (design note 3.19).
 
 No bench simulates the following:
 
@@ -775,7 +786,7 @@ No bench simulates the following:
   sequencer's routed layout of the stock flow is timed and checked but is not
   part of the macro's netlist.
 - Mismatch beyond 8 fixed-seed samples at tt, and mismatch at the other
-  corners.
+  corners, except the supply rows at ss_hot and ff_hot.
 
 The wake benches run at reltol 1e-3 with a step of a sixteenth of the carrier
 period. Their tone gain after ready lies about 0.1 dB under the AC gain at

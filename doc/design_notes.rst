@@ -581,9 +581,10 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
 3.20 Ready after a supply ramp with the new detector
    With the count at 27 periods, ready_time_ramp rose from 1064.7 to
    1128.3 ns at ss_cold, because on the 100 ns supply ramp the detector
-   decides after the current detectors. The count is now 24 periods, which
-   keeps about 170 ns under 1200 ns there. The gain settles within 380 ns
-   at every corner, so ready still rises more than 500 ns after it.
+   decides after the current detectors. The count is now 24 periods. The
+   wake runs at ss_cold at commit 46b0f6e then gave ready 1034.6 ns after
+   the ramp and 999.7 ns after an en edge, with the gain settled at 374.8
+   and 378.0 ns, so ready rises at least 590 ns after the gain settles.
 
 3.21 Detector that read good at a low supply
    Four cuts of the detector read good below the trip. With no ground leg

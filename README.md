@@ -114,7 +114,7 @@ The top cell `preselector` (cells/preselector.spice) has these ports, in this or
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Substrate and signal ground |
 
-The wake-up rows of the specification are taken from the en edge with the supply already in range. The project holds a 100 ns supply ramp with en tied to the supply to the same limits, in rows of its own. A supply detector in bias_ref, whose trip point does not depend on the reference current, holds bias_ok low until the supply passes about 0.93 V at tt, and drops it when the supply dips below that, so the sequencer cannot count before the supply is up. The project's supply rows hold that level at 0.9 V or more on supply ramps of 20 us and 1 ms and through a 5 us dip to 0.7 V, at every corner. The trip point follows the NMOS threshold, from about 0.82 V (ff, -20 C) to 1.07 V (ss, 85 C, fast resistors) over every corner combination, so at the high end it lies only 11 mV under the lowest supply (design note 3.11).
+The wake-up rows of the specification are taken from the en edge with the supply already in range. The project holds a 100 ns supply ramp with en tied to the supply to the same limits, in rows of its own. A supply detector in bias_ref holds bias_ok low until the supply passes about 0.97 V, and drops it when the supply dips below about 0.95 V, so the sequencer cannot count before the supply is up. Its trip is set by a comparison of pnpMPA emitter voltages with the supply, flat in temperature. The project's supply rows hold the rising trip from 0.90 to 1.00 V on supply ramps of 20 us and 1 ms, the lowest supply with bias_ok high through a 5 us dip to 0.7 V at 0.90 V or more, and the difference of the two at 15 mV or more, at every corner and with 8 mismatch samples at ss_hot and ff_hot. `make sweep` holds them at every corner combination (design notes 3.17 to 3.19).
 
 ## 4. Blocks
 
@@ -127,9 +127,9 @@ Each block is one hand-written SPICE subcircuit, and each parent holds only inst
 | resonator_core | cells/resonator_core.spice | Ten MOSCAP sub-banks of 0.25 um fingers, 90.6 um a node, their level bypasses, 6 fF node cmim, 211 fF taps, 108 fF cross-coupling, 16 pF stub bypass and the rppd feed. Drawn |
 | resonator | cells/resonator.spice | resonator_core with two 10 nH arms and a 1.04 nH stub coil |
 | tune_dac | cells/tune_dac.spice | 48-unit rppd string of 4.0 kohm, 32-tap transmission-gate tree (code 0 on node 12, code k on node 13+k), five level taps on nodes 3, 8, 13, 18 and 23, header PMOS and pull-downs |
-| bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, its 1 um vgp devices on a rail gated off in power-down, output mirror of ratio 9.4, start-up, power-down footer, 330 ns pre-charge pulse, supply detector and bias_ok detector |
+| bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, its 1 um vgp devices on a rail gated off in power-down, output mirror of ratio 9.4, start-up, power-down footer, 330 ns pre-charge pulse, bias_ok detector, and a supply detector of seventeen pnpMPA units, rppd taps and a two-stage comparator |
 | rf_front | cells/rf_front.spice | lna, resonator, bias_ref and tune_dac |
-| wake_sequencer | rtl/wake_sequencer.sv | Clock gated by en, clear while en and bias_ok are not both high, two release stages and 27 counted periods |
+| wake_sequencer | rtl/wake_sequencer.sv | Clock gated by en, clear while en and bias_ok are not both high, two release stages and 24 counted periods |
 | preselector | cells/preselector.spice | rf_front and wake_sequencer |
 
 The leaf cells have these ports, in this order.
@@ -185,7 +185,8 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make check` | Builds everything, runs the measurement tests, then `signoff run` on every configuration in signoff/ (lna_core, preselector and resonator_core), the whole sign-off at every corner |
 | `make layout` | Builds the GDS of the two drawn cores |
 | `make crossings` | Runs tune, stability, startup, powerdown and the en-edge wake case at the five crossings of benches/crossings.toml, outside CI |
-| `make sweep` | Runs startup, powerdown and stability at all 80 combinations of process, supply, temperature and passives of benches/sweep.toml, and tune at the 32 that push the span's ends, and writes doc/records/sweep.csv, outside CI, about 45 minutes on 8 cores |
+| `make sweep` | Runs startup, powerdown, stability and supply at all 80 combinations of process, supply, temperature and passives of benches/sweep.toml, and tune at the 32 that push the span's ends, and writes doc/records/sweep.csv, outside CI, about 45 minutes on 8 cores |
+| `make hbt` | Runs the supply bench with pnpMPA's saturation current scaled by 0.5 and 2 at four corners (benches/hbt_spread.toml), outside CI, under a minute on 8 cores |
 | `make records` | Writes the model's tuning calibration and the passbands of every code at every corner and at -20, 27 and 85 C to doc/records, outside CI, about 3 minutes on 2 cores |
 | `make plots` | Draws the datasheet plots from the last sign-off run into doc |
 
@@ -271,7 +272,7 @@ Each row of the specification names a figure BENCH.NAME, and the benches below p
 | wake | command | The code nearest 2.40 GHz by AC, then a transient of the whole macro with a -40 dBm tone from the en edge. The sequencer runs in d_cosim |
 | wake_ramp | command | The same from a 100 ns supply ramp with en tied to the supply, run beside wake |
 | powerdown | deck | The whole macro with en low and the clock running, sequencer as kit-cell transistors |
-| supply | deck | bias_ref, loaded by the LNA, with en tied to the supply, on supply ramps of 20 us and 1 ms and through a 5 us dip to 0.7 V. It prints the lowest supply at which bias_ok is high |
+| supply | deck | bias_ref, loaded by the LNA, with en tied to the supply, on supply ramps of 20 us and 1 ms and through a 5 us dip to 0.7 V. It prints the lowest supply at which bias_ok is high on each, and the 20 us ramp's figure less the dip's as the hysteresis |
 | stability | deck | The LNA two-port from 0.1 to 10 GHz, biased by bias_ref. mu is printed only with the drain current within 30% of 3.75 mA and S21 above 0 dB |
 | startup | deck | bias_ref, loaded by the LNA, from a forced zero state on a 20 us supply ramp with en high, then en cycled. settle_ns is printed only with the final current within 30% of its design value |
 | iip3 | command | rf_front two-tone transient at the code nearest 2.43 GHz, tones 10 MHz apart at -30 dBm each |
@@ -281,17 +282,18 @@ Each row of the specification names a figure BENCH.NAME, and the benches below p
 
 The centre of a code is the midpoint of the two -3 dB edges of S21 around its peak, and gain is S21 at that centre. Rejection is taken 300 MHz either side of the centre, below the passband peak. The noise figure is referred to 290 K with noiseless 50 ohm source and load resistors. Settling is the last time after the en edge (or after the supply reaches 90%) at which the output envelope lies more than 1 dB from the AC gain at 2.40 GHz of the same code, corner and loads. Ready moves by up to one clock period with the phase of the release against the clock, so `ready_ns` is the latest ready time over that phase and `ready_margin_ns` is the earliest ready time less the settling time, both derived from the simulated release.
 
-Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). They take no mismatch samples, except startup, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt the wake bench's AC reference lies 0.53 dB above (5.65 against 5.12 dB at code 17) against the tune bench's RF-mode S21 at 2.40 GHz at the same code. The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
+Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). They take no mismatch samples, except startup and supply, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt the wake bench's AC reference lies 0.53 dB above (5.65 against 5.12 dB at code 17) against the tune bench's RF-mode S21 at 2.40 GHz at the same code. The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
 
 ## 9. Open items
 
 `signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds no row, because every row of the specification and of the project has its bench and is met at every corner it names, and every part and fault is built. Two design targets beyond the rows stay open: a wake case takes more than the plan's 600 CPU s a corner (section 7, design note 4.5), and the supply detector's trip point reaches 1.07 V at ss, 85 C with fast resistors (design note 3.11).
 
-Four faults are planted, each a patch in tests/faults that signoff applies to a copy of the project.
+Five faults are planted, each a patch in tests/faults that signoff applies to a copy of the project.
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | bias_startup | The start-up NOR gate of bias_ref reads the inverted detector output, so the reference stays near zero after an enable edge | bias_startup row |
+| supply_ground_leg | The body of the supply detector's upper ground-leg resistor tied to vss in place of the n-well on the detector's rail, so bias_ok stays high deeper into a supply dip | bias_ok_dip row |
 | dac_header | The DAC's header PMOS drawn at a tenth of its width, so the string top sags at the slow corners | model_coverage row, through the model's block runs |
 | resonator_gate_strap | The via stacks from the node_b sub-banks' gate straps to the spine left out of the resonator layout | LVS of the resonator_core configuration |
 | sequencer_early_release | The period counter started from the first release stage | logic_bench row |
