@@ -840,15 +840,16 @@ corner of the sign-off itself.
      - 7.3 dB
 
 5.1 Every corner combination
-   ``make sweep`` runs startup, powerdown and stability at all 80
+   ``make sweep`` runs startup, powerdown, stability and supply at all 80
    combinations of process (tt, ss, ff, sf, fs), supply (1.08, 1.32 V),
    temperature (-20, 85 C), resistors and capacitors (bcs, wcs) of
    benches/sweep.toml, and tune at the 32 that push the span's ends (ff and
    fs with capacitors wcs, ss and sf with capacitors bcs). The record is
    doc/records/sweep.csv, every figure at every combination, written by
-   tools/results_table.py. The run on bias_ref and the LNA of commit 139831c
-   and the resonator of commit 311b2a1 met every row at every combination,
-   and the worst figures are below.
+   tools/results_table.py. The run at commit 376034f, whose cells and
+   benches are those of 46b0f6e, met every row at every combination, and
+   the worst figures are below (cores extracted, bias_ref and tune_dac
+   schematic).
 
    .. list-table::
       :header-rows: 1
@@ -857,25 +858,37 @@ corner of the sign-off itself.
         - Worst
         - Combination
       * - startup.settle_ns
-        - 186.6 ns
+        - 186.4 ns
         - ss, 1.08 V, -20 C, res wcs, cap wcs
       * - powerdown.idd_ua
-        - 2.31 uA
+        - 3.28 uA
         - ff, 1.32 V, 85 C, res bcs, cap bcs
       * - stability.mu_min
         - 1.119
         - ss, 1.32 V, -20 C, res wcs, cap bcs
+      * - supply.ramp_20us_v (highest, lowest)
+        - 0.9835 V, 0.9718 V
+        - ss, 1.32 V, 85 C, res bcs, cap bcs; ff, 1.08 V, -20 C, res wcs, cap wcs
+      * - supply.ramp_1ms_v (highest, lowest)
+        - 0.9740 V, 0.9651 V
+        - ss, 1.32 V, 85 C, res bcs, cap bcs; sf, 1.08 V, -20 C, res wcs, cap wcs
+      * - supply.dip_v
+        - 0.9063 V
+        - ss, 1.32 V, 85 C, res wcs, cap bcs
+      * - supply.hysteresis_mv
+        - 42.5 mV
+        - fs, 1.08 V, -20 C, res bcs, cap wcs
       * - tune.coverage_mhz
         - 9.71 MHz
         - ss, 1.08 V, -20 C, res bcs, cap bcs
       * - tune.gain_db
-        - 3.54 dB
+        - 3.55 dB
         - sf, 1.08 V, 85 C, res wcs, cap bcs
       * - tune.rej_low_db, rej_high_db
-        - 11.66 dB, 11.55 dB
+        - 11.67 dB, 11.54 dB
         - sf, 1.08 V, -20 C, res bcs, cap bcs; fs, 1.08 V, 85 C, res bcs, cap wcs
       * - tune.s11_db
-        - -8.24 dB
+        - -8.27 dB
         - ff, 1.08 V, -20 C, res wcs, cap wcs
       * - tune.span_high_ghz (lowest)
         - 2.5258 GHz
@@ -883,6 +896,10 @@ corner of the sign-off itself.
       * - tune.span_low_ghz (highest)
         - 2.3296 GHz
         - ss, 1.08 V, -20 C, res bcs, cap bcs
+
+   The earlier run, at commit 139831c with the first supply detector and
+   the 2 um pre-charge switch, gave a power-down current of 2.31 uA at most.
+   The pnp detector adds up to 0.97 uA in power-down (note 3.17).
 
    Before bias_ref was mended, the same startup sweep gave 492 ns at ss,
    1.08 V, 85 C with fast resistors, and printed no figure at ss, 1.32 V,
