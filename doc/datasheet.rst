@@ -21,10 +21,11 @@ the LNA and pre-charges its gate at wake-up, and a synchronous sequencer
 raises ``ready`` once the gain has settled.
 
 The macro runs from 1.08 to 1.32 V and from -20 to 85 C, draws about 5 mW
-when enabled and under 2.5 uA in power-down, and wakes to within 1 dB of its
+when enabled and under 3.3 uA in power-down, and wakes to within 1 dB of its
 final gain in under 400 ns. A supply detector holds ``ready`` low until the
-supply is up, so en may be tied to vdd. Every MOS device is sg13_lv, every capacitor
-cap_cmim and every resistor rppd. The coils are lumped models with a Q of 15
+supply passes about 0.97 V, so en may be tied to vdd. Every MOS device is
+sg13_lv, every capacitor cap_cmim, every resistor rppd and every bipolar
+device pnpMPA. The coils are lumped models with a Q of 15
 and lie outside the drawn cells.
 
 2. Block diagram
@@ -219,9 +220,10 @@ The table below gives every row of the specification, followed by the
 project's own rows for the supply-ramp case, the supply detector and the
 model at every code. Typical is the figure at tt.
 Worst is the worst figure over the five corners, or over 8 fixed-seed
-mismatch samples at tt for the mismatch rows, and the corner is where it
-occurs. The last column names the source of each figure, as defined in
-the table below.
+mismatch samples at tt for the mismatch rows (at ss_hot and ff_hot for the
+supply rows), and the corner is where it occurs. A row with two bounds
+gives the figure nearer to either. The last column names the source of each
+figure, as defined in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -241,11 +243,276 @@ the table below.
        and fast Liberty corners with a 5% derate
 
 tools/results_table.py wrote the tables of this section and of sections 6
-and 8 from the sign-off run of commit 1f2b79a made by ``.ci/run`` in a fresh
+and 8 from the sign-off run of commit efe1b1c made by ``.ci/run`` in a fresh
 clone. The IIP3 and stretch gain rows gate nothing.
 
 .. list-table::
    :header-rows: 1
+
+   * - Row
+     - Limit
+     - Typical
+     - Worst
+     - Corner
+     - From
+   * - coverage
+     - <= 15 MHz
+     - 7.902
+     - 8.987
+     - ss_hot
+     - extracted cores
+   * - net_gain
+     - >= -3 dB
+     - 4.945
+     - 3.655
+     - ss_hot
+     - extracted cores
+   * - rejection_low
+     - >= 10 dB
+     - 13.754
+     - 12.083
+     - ss_hot
+     - extracted cores
+   * - rejection_high
+     - >= 10 dB
+     - 14.246
+     - 11.735
+     - ss_cold_fastpass
+     - extracted cores
+   * - noise_figure
+     - <= 7 dB
+     - 2.285
+     - 2.918
+     - ss_hot
+     - extracted cores
+   * - input_match
+     - <= -7 dB
+     - -9.126
+     - -8.948
+     - ff_hot
+     - extracted cores
+   * - wake_time
+     - <= 1000 ns
+     - 180.76
+     - 378.01
+     - ss_cold
+     - extracted cores
+   * - ready_time
+     - <= 1200 ns
+     - 941.22
+     - 999.69
+     - ss_cold
+     - extracted cores
+   * - ready_order
+     - >= 0 ns
+     - 729.22
+     - 590.42
+     - ss_cold
+     - extracted cores
+   * - active_power
+     - <= 10 mW
+     - 4.8961
+     - 4.8961
+     - tt
+     - extracted cores
+   * - powerdown_current
+     - <= 5 uA
+     - 0.852916
+     - 3.27673
+     - ff_hot
+     - extracted cores
+   * - function_typical
+     - >= -3 dB
+     - 5.563
+     - 5.563
+     - tt
+     - extracted cores
+   * - function
+     - >= -3 dB
+     - 5.563
+     - 4.409
+     - ss_hot
+     - extracted cores
+   * - lna_stability
+     - >= 1
+     - 1.1372
+     - 1.1192
+     - ss_cold
+     - extracted cores
+   * - bias_startup
+     - <= 400 ns
+     - 107.564
+     - 183.833
+     - ss_cold
+     - extracted cores
+   * - coverage_mismatch
+     - <= 15 MHz
+     - 7.902
+     - 8.024
+     - tt sample 5
+     - extracted cores
+   * - net_gain_mismatch
+     - >= -3 dB
+     - 4.945
+     - 4.64
+     - tt sample 6
+     - extracted cores
+   * - rejection_low_mismatch
+     - >= 10 dB
+     - 13.754
+     - 13.689
+     - tt sample 5
+     - extracted cores
+   * - rejection_high_mismatch
+     - >= 10 dB
+     - 14.246
+     - 13.994
+     - tt sample 6
+     - extracted cores
+   * - bias_startup_mismatch
+     - <= 400 ns
+     - 107.564
+     - 117.693
+     - tt sample 5
+     - extracted cores
+   * - model_agreement
+     - <= 1 %
+     - 0.1793
+     - 0.1793
+     - tt
+     - model
+   * - model_coverage
+     - <= 15 MHz
+     - 7.677
+     - 9.596
+     - ss_cold
+     - model
+   * - logic_bench
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_reset
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - RTL in Icarus
+   * - logic_setup_slack
+     - >= 0 ns
+     - 2.3111
+     - 2.3111
+     - tt
+     - routed sequencer
+   * - logic_hold_slack
+     - >= 0 ns
+     - 0.1254
+     - 0.1254
+     - tt
+     - routed sequencer
+   * - logic_route
+     - <= 0
+     - 0
+     - 0
+     - tt
+     - routed sequencer
+   * - iip3 (stretch)
+     - >= -10 dBm
+     - -7.725
+     - -7.725
+     - tt
+     - extracted cores
+   * - net_gain_stretch (stretch)
+     - >= 3 dB
+     - 4.945
+     - 4.945
+     - tt
+     - extracted cores
+   * - wake_time_ramp
+     - <= 1000 ns
+     - 159.67
+     - 374.84
+     - ss_cold
+     - extracted cores
+   * - ready_time_ramp
+     - <= 1200 ns
+     - 909.84
+     - 1034.58
+     - ss_cold
+     - extracted cores
+   * - ready_order_ramp
+     - >= 0 ns
+     - 718.92
+     - 626.85
+     - ss_hot
+     - extracted cores
+   * - function_ramp
+     - >= -3 dB
+     - 5.563
+     - 4.409
+     - ss_hot
+     - extracted cores
+   * - model_centre_error
+     - <= 5 MHz
+     - 4.232
+     - 4.232
+     - tt
+     - model
+   * - bias_ok_ramp
+     - >= 0.9 V
+     - 0.969894
+     - 0.969894
+     - tt
+     - extracted cores
+   * - bias_ok_slow_ramp
+     - >= 0.9 V
+     - 0.962438
+     - 0.962438
+     - tt
+     - extracted cores
+   * - bias_ok_dip
+     - >= 0.9 V
+     - 0.916165
+     - 0.916165
+     - tt
+     - extracted cores
+   * - bias_ok_ramp_trip
+     - <= 1 V
+     - 0.969894
+     - 0.97948
+     - ff_hot
+     - extracted cores
+   * - bias_ok_slow_ramp_trip
+     - <= 1 V
+     - 0.962438
+     - 0.970714
+     - ff_hot
+     - extracted cores
+   * - bias_ok_hysteresis
+     - >= 15 mV
+     - 53.7287
+     - 46.0744
+     - ss_cold_fastpass
+     - extracted cores
+   * - bias_ok_ramp_mismatch
+     - 0.9 to 1 V
+     - 0.969894
+     - 0.986136
+     - ff_hot sample 3
+     - extracted cores
+   * - bias_ok_slow_ramp_mismatch
+     - 0.9 to 1 V
+     - 0.962438
+     - 0.977089
+     - ff_hot sample 3
+     - extracted cores
+   * - bias_ok_dip_mismatch
+     - >= 0.9 V
+     - 0.916165
+     - 0.909002
+     - ss_hot sample 8
+     - extracted cores
 
 6. Wake-up timing
 -----------------
@@ -270,11 +537,89 @@ earliest ready time less the settled time.
 .. list-table::
    :header-rows: 1
 
+   * - Case
+     - Corner
+     - Code
+     - bias_ok (ns)
+     - Settled (ns)
+     - Ready (ns)
+     - Margin (ns)
+   * - en edge
+     - tt
+     - 17
+     - 96.200
+     - 180.755
+     - 941.223
+     - 729.218
+   * - en edge
+     - ss_cold
+     - 28
+     - 154.671
+     - 378.015
+     - 999.689
+     - 590.424
+   * - en edge
+     - ss_hot
+     - 27
+     - 124.667
+     - 293.662
+     - 969.689
+     - 644.777
+   * - en edge
+     - ff_hot
+     - 6
+     - 71.647
+     - 91.794
+     - 916.671
+     - 793.627
+   * - en edge
+     - ss_cold_fastpass
+     - 17
+     - 138.391
+     - 348.638
+     - 983.410
+     - 603.522
+   * - supply ramp
+     - tt
+     - 17
+     - 64.816
+     - 159.668
+     - 909.839
+     - 718.921
+   * - supply ramp
+     - ss_cold
+     - 28
+     - 189.559
+     - 374.841
+     - 1034.576
+     - 628.485
+   * - supply ramp
+     - ss_hot
+     - 27
+     - 92.117
+     - 279.035
+     - 937.140
+     - 626.855
+   * - supply ramp
+     - ff_hot
+     - 6
+     - 31.705
+     - 64.180
+     - 876.728
+     - 781.298
+   * - supply ramp
+     - ss_cold_fastpass
+     - 17
+     - 162.778
+     - 347.162
+     - 1007.791
+     - 629.379
+
 .. figure:: wake.png
    :width: 640
 
    Gain envelope of a 2.40 GHz, -40 dBm tone from the en edge with bias_ok
-   and ready, at tt (code 16) and at ss_cold (code 25), the slowest corner.
+   and ready, at tt (code 17) and at ss_cold (code 28), the slowest corner.
    The dotted lines are the AC gain of the same code, and the settling and
    ready limits are marked.
 
@@ -422,9 +767,9 @@ into its model deck in the sign-off run of section 5, are listed below.
    * - Coils at 2.43 GHz
      - Arms 10 nH with 10.18 ohm, stub 1.04 nH with 1.06 ohm
    * - LNA input
-     - 50.4 ohm, 9.30 nH, 0.560 pF, 69.2 fF shunt
+     - 50.6 ohm, 9.30 nH, 0.559 pF, 69.3 fF shunt
    * - LNA gain
-     - 36.9 mS with a 17.9 ps delay
+     - 36.8 mS with a 17.8 ps delay
    * - LNA noise
      - 0.574 nV/rtHz at the input
 
@@ -437,234 +782,39 @@ centre error over the codes whose transistor centres lie from 2.33 to
 transistors' coverage from the tune bench. The largest errors lie at the
 ends of the C-V law, outside that range.
 
-   * - Row
-     - Limit
-     - Typical
-     - Worst
-     - Corner
-     - From
-   * - coverage
-     - <= 15 MHz
-     - 7.903
-     - 8.989
-     - ss_hot
-     - extracted cores
-   * - net_gain
-     - >= -3 dB
-     - 4.937
-     - 3.647
-     - ss_hot
-     - extracted cores
-   * - rejection_low
-     - >= 10 dB
-     - 13.745
-     - 12.072
-     - ss_hot
-     - extracted cores
-   * - rejection_high
-     - >= 10 dB
-     - 14.25
-     - 11.74
-     - ss_cold_fastpass
-     - extracted cores
-   * - noise_figure
-     - <= 7 dB
-     - 2.287
-     - 2.92
-     - ss_hot
-     - extracted cores
-   * - input_match
-     - <= -7 dB
-     - -9.091
-     - -8.915
-     - ff_hot
-     - extracted cores
-   * - wake_time
-     - <= 1000 ns
-     - 139.86
-     - 344.47
-     - ss_cold
-     - extracted cores
-   * - ready_time
-     - <= 1200 ns
-     - 1034.44
-     - 1092.62
-     - ss_cold
-     - extracted cores
-   * - ready_order
-     - >= 0 ns
-     - 863.33
-     - 664.16
-     - ff_hot
-     - extracted cores
-   * - active_power
-     - <= 10 mW
-     - 4.9042
-     - 4.9042
-     - tt
-     - extracted cores
-   * - powerdown_current
-     - <= 5 uA
-     - 0.0562726
-     - 2.31168
-     - ff_hot
-     - extracted cores
-   * - function_typical
-     - >= -3 dB
-     - 5.555
-     - 5.555
-     - tt
-     - extracted cores
-   * - function
-     - >= -3 dB
-     - 5.555
-     - 4.4
-     - ss_hot
-     - extracted cores
-   * - lna_stability
-     - >= 1
-     - 1.1372
-     - 1.1191
-     - ss_cold
-     - extracted cores
-   * - bias_startup
-     - <= 400 ns
-     - 106.167
-     - 186.205
-     - ss_cold
-     - extracted cores
-   * - coverage_mismatch
-     - <= 15 MHz
-     - 7.903
-     - 8.005
-     - tt sample 5
-     - extracted cores
-   * - net_gain_mismatch
-     - >= -3 dB
-     - 4.937
-     - 4.731
-     - tt sample 6
-     - extracted cores
-   * - rejection_low_mismatch
-     - >= 10 dB
-     - 13.745
-     - 13.739
-     - tt sample 7
-     - extracted cores
-   * - rejection_high_mismatch
-     - >= 10 dB
-     - 14.25
-     - 14.184
-     - tt sample 7
-     - extracted cores
-   * - bias_startup_mismatch
-     - <= 400 ns
-     - 106.167
-     - 114.999
-     - tt sample 5
-     - extracted cores
-   * - model_agreement
-     - <= 1 %
-     - 0.1791
-     - 0.1791
-     - tt
-     - model
-   * - model_coverage
-     - <= 15 MHz
-     - 7.678
-     - 9.597
-     - ss_cold
-     - model
-   * - logic_bench
-     - <= 0
-     - 0
-     - 0
-     - tt
-     - RTL in Icarus
-   * - logic_reset
-     - <= 0
-     - 0
-     - 0
-     - tt
-     - RTL in Icarus
-   * - logic_setup_slack
-     - >= 0 ns
-     - 2.2901
-     - 2.2901
-     - tt
-     - routed sequencer
-   * - logic_hold_slack
-     - >= 0 ns
-     - 0.1313
-     - 0.1313
-     - tt
-     - routed sequencer
-   * - logic_route
-     - <= 0
-     - 0
-     - 0
-     - tt
-     - routed sequencer
-   * - iip3 (stretch)
-     - >= -10 dBm
-     - -7.712
-     - -7.712
-     - tt
-     - extracted cores
-   * - net_gain_stretch (stretch)
-     - >= 3 dB
-     - 4.937
-     - 4.937
-     - tt
-     - extracted cores
-   * - wake_time_ramp
-     - <= 1000 ns
-     - 119.03
-     - 337.36
-     - ss_cold
-     - extracted cores
-   * - ready_time_ramp
-     - <= 1200 ns
-     - 1002.52
-     - 1064.71
-     - ss_cold
-     - extracted cores
-   * - ready_order_ramp
-     - >= 0 ns
-     - 852.25
-     - 661.69
-     - ff_hot
-     - extracted cores
-   * - function_ramp
-     - >= -3 dB
-     - 5.555
-     - 4.4
-     - ss_hot
-     - extracted cores
-   * - model_centre_error
-     - <= 5 MHz
-     - 4.229
-     - 4.229
-     - tt
-     - model
-   * - bias_ok_ramp
-     - >= 0.9 V
-     - 0.92631
-     - 0.92631
-     - tt
-     - extracted cores
-   * - bias_ok_slow_ramp
-     - >= 0.9 V
-     - 0.924401
-     - 0.924401
-     - tt
-     - extracted cores
-   * - bias_ok_dip
-     - >= 0.9 V
-     - 0.910097
-     - 0.910097
-     - tt
-     - extracted cores
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Centre error, tuned codes (%)
+     - Centre error, every code (MHz)
+     - Model coverage (MHz)
+     - Transistor coverage (MHz)
+   * - tt
+     - 0.1793
+     - 4.232
+     - 7.677
+     - 7.902
+   * - ss_cold
+     - 0.1498
+     - 3.798
+     - 9.596
+     - 8.669
+   * - ss_hot
+     - 0.1719
+     - 4.049
+     - 8.839
+     - 8.987
+   * - ff_hot
+     - 0.1512
+     - 3.646
+     - 7.165
+     - 7.498
+   * - ss_cold_fastpass
+     - 0.172
+     - 4.047
+     - 7.297
+     - 7.616
 
 .. figure:: model.png
    :width: 640
@@ -722,7 +872,7 @@ The extracted capacitance of the main nets is listed below.
    * - res_in, rf_out
      - 6.9, 5.7
    * - LNA gate
-     - 72.2, of which 18.3 to the cascode node
+     - 71.8, of which 18.3 to the cascode node
    * - LNA source
      - 72.2
    * - LNA cascode node

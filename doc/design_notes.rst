@@ -743,7 +743,8 @@ benches/crossings.toml, run by `make crossings`. They are listed below.
 
 The macro benches tune, stability, startup, powerdown and wake (en edge) were
 run at each crossing with the cores extracted and the tune bench in the RF
-mode, by ``make crossings`` at commit 311b2a1. The worst figure of each row
+mode, by ``make crossings`` at commit efe1b1c, with the pnp supply detector,
+the 0.5 um pre-charge switch and the 24-period count. Every row was met. The worst figure of each row
 over the five crossings is given below with its margin to the
 specification's limit, or to the design target where one is named. The first
 run of the same benches at commit ec0ef2a missed bias_startup at
@@ -770,7 +771,7 @@ corner of the sign-off itself.
      - 35 MHz over 2.515 GHz
    * - tune
      - span_low_ghz (highest)
-     - 2.2619 GHz
+     - 2.2620 GHz
      - ss_cold_hv
      - 83 MHz under 2.345 GHz
    * - tune
@@ -810,32 +811,32 @@ corner of the sign-off itself.
      - within 12% of 3.75 mA
    * - startup
      - settle_ns
-     - 170 ns
+     - 171 ns
      - ss_cold_fastpass
-     - 230 ns
+     - 229 ns
    * - powerdown
      - idd_ua
-     - 2.31 uA
+     - 3.25 uA
      - ff_hot_slowpass
-     - 2.7 uA
+     - 1.75 uA
    * - wake
      - settle_ns
-     - 356 ns
-     - ff_cold
-     - 644 ns
+     - 349 ns
+     - ss_cold_fastpass
+     - 651 ns
    * - wake
      - ready_ns
-     - 1077 ns
+     - 983 ns
      - ss_cold_fastpass
-     - 123 ns
+     - 217 ns
    * - wake
      - ready_margin_ns
-     - 626 ns
-     - ff_cold
-     - 626 ns
+     - 604 ns
+     - ss_cold_fastpass
+     - 604 ns
    * - wake
      - tone_gain_db
-     - 4.28 dB
+     - 4.29 dB
      - ff_hot_slowpass
      - 7.3 dB
 

@@ -11,21 +11,33 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 
 
+def bounds(spec):
+    """A row's limit in words, with both bounds where it has two."""
+    if "max" in spec and "min" in spec:
+        return f"from {spec['min']} to {spec['max']}"
+    return f"at most {spec['max']}" if "max" in spec else f"at least {spec['min']}"
+
+
+def margin(spec, value):
+    """Distance of a figure inside its row's nearer bound, negative when outside."""
+    return min(spec["max"] - value if "max" in spec else float("inf"),
+               value - spec["min"] if "min" in spec else float("inf"))
+
+
 def table(values, *configurations):
     specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
     rows = list(csv.DictReader(open(values)))
     lines = ["| Row | Figure | Limit | Worst | Corner | Status |", "|---|---|---|---|---|---|"]
     for spec in specs:
         unit = spec.get("unit", "")
-        bound = f"at most {spec['max']}" if "max" in spec else f"at least {spec['min']}"
-        limit = f"{bound} {unit}".strip()
+        limit = f"{bounds(spec)} {unit}".strip()
         found = [(float(row["value"]), row["where"]) for row in rows
                  if row["row"] == spec["name"] and row["value"] not in ("", "nan")]
         if not found:
             lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | none | | open, no bench yet |")
             continue
-        worst = max(found) if "max" in spec else min(found)
-        met = worst[0] <= spec["max"] if "max" in spec else worst[0] >= spec["min"]
+        worst = min(found, key=lambda item: margin(spec, item[0]))
+        met = margin(spec, worst[0]) >= 0
         status = ("met" if met else "not met") + (", stretch" if spec.get("stretch") else "")
         lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | {worst[0]:g} | {worst[1]} | {status} |")
     return "\n".join(lines)
@@ -52,13 +64,16 @@ def datasheet(values, *configurations):
     lines += [f"   * - {header[0]}"] + [f"     - {cell}" for cell in header[1:]]
     for spec in specs:
         unit = spec.get("unit", "")
-        bound = f"<= {spec['max']:g}" if "max" in spec else f">= {spec['min']:g}"
+        if "max" in spec and "min" in spec:
+            bound = f"{spec['min']:g} to {spec['max']:g}"
+        else:
+            bound = f"<= {spec['max']:g}" if "max" in spec else f">= {spec['min']:g}"
         found = [(float(row["value"]), row["where"]) for row in rows
                  if row["row"] == spec["name"] and row["value"] not in ("", "nan")]
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         source = SOURCES.get(spec["figure"].split(".")[0], EXTRACTED)
         if found:
-            worst = max(found) if "max" in spec else min(found)
+            worst = min(found, key=lambda item: margin(spec, item[0]))
             cells = (name, f"{bound} {unit}".strip(), f"{typical.get(spec['figure'], float('nan')):g}",
                      f"{worst[0]:g}", worst[1], source)
         else:

@@ -4,7 +4,7 @@ README.md   Tunable 2.4 GHz receive preselector on IHP SG13G2
 
 # epione-select
 
-epione-select is a hard macro for the receive path of a wearable patient-monitor radio. It amplifies the antenna signal with a cascode LNA and selects one channel of the 2.36 to 2.50 GHz medical body-area and ISM bands with a tunable, MOSCAP-loaded T-shaped dual-mode resonator. A 5-bit word tunes the resonator through an rppd string DAC. A beta-multiplier reference biases the LNA and pre-charges its gate at wake-up, and a SystemVerilog sequencer raises `ready` once the gain has settled. The macro is built on IHP SG13G2 with sg13_lv MOS, cap_cmim and rppd, for 1.08 to 1.32 V and -20 to 85 C. The LNA core and the resonator core are drawn in Magic, and every row is signed off with their extracted netlists. A Verilog-A model, fitted to block runs at each corner, carries the records that are too long for the transistors. The datasheet is doc/datasheet.rst.
+epione-select is a hard macro for the receive path of a wearable patient-monitor radio. It amplifies the antenna signal with a cascode LNA and selects one channel of the 2.36 to 2.50 GHz medical body-area and ISM bands with a tunable, MOSCAP-loaded T-shaped dual-mode resonator. A 5-bit word tunes the resonator through an rppd string DAC. A beta-multiplier reference biases the LNA and pre-charges its gate at wake-up, and a SystemVerilog sequencer raises `ready` once the gain has settled. The macro is built on IHP SG13G2 with sg13_lv MOS, cap_cmim, rppd and, in the supply detector, pnpMPA, for 1.08 to 1.32 V and -20 to 85 C. The LNA core and the resonator core are drawn in Magic, and every row is signed off with their extracted netlists. A Verilog-A model, fitted to block runs at each corner, carries the records that are too long for the transistors. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -27,69 +27,75 @@ The resonator's two arms (10 nH each) and its centre stub coil set a coupling of
 
 ## 2. Results
 
-The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the supply detector and the model at every code, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit 1f2b79a made by `.ci/run` in a fresh clone on 2026-12-21. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of the extracted resonator core in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. Every row was met, and lna_core and resonator_core ended in SIGNOFF PASS. The preselector configuration ended in SIGNOFF FAIL, because the planted dac_header fault left the model bench without a figure at ss_cold and ss_cold_fastpass instead of failing its row there. The model bench of the next commit fits a flat law to a sub-bank that stays in depletion. With it, the model bench on a copy with the fault patched in printed a model coverage of 88.6 MHz at ss_cold and 6.6 MHz at ss_cold_fastpass, besides the 54.3 MHz at ss_hot of the run above, so the row now fails with a figure at every corner. The whole sign-off was not run again on that commit.
+The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code and the supply detector, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit efe1b1c made by `.ci/run` in a fresh clone on 2026-12-21, in which every configuration ended in SIGNOFF PASS and the five planted faults were caught. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of the extracted resonator core in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. Later commits change only the documents and tools/results_table.py.
 
 | Row | Figure | Limit | Worst | Corner | Status |
 |---|---|---|---|---|---|
-| coverage | tune.coverage_mhz | at most 15 MHz | 8.989 | ss_hot | met |
-| net_gain | tune.gain_db | at least -3 dB | 3.647 | ss_hot | met |
-| rejection_low | tune.rej_low_db | at least 10 dB | 12.072 | ss_hot | met |
-| rejection_high | tune.rej_high_db | at least 10 dB | 11.74 | ss_cold_fastpass | met |
-| noise_figure | tune.nf_db | at most 7 dB | 2.92 | ss_hot | met |
-| input_match | tune.s11_db | at most -7 dB | -8.915 | ff_hot | met |
-| wake_time | wake.settle_ns | at most 1000 ns | 344.47 | ss_cold | met |
-| ready_time | wake.ready_ns | at most 1200 ns | 1092.62 | ss_cold | met |
-| ready_order | wake.ready_margin_ns | at least 0 ns | 664.16 | ff_hot | met |
-| active_power | wake.power_mw | at most 10 mW | 4.9042 | tt | met |
-| powerdown_current | powerdown.idd_ua | at most 5 uA | 2.31168 | ff_hot | met |
-| function_typical | wake.tone_gain_db | at least -3 dB | 5.555 | tt | met |
-| function | wake.tone_gain_db | at least -3 dB | 4.4 | ss_hot | met |
-| lna_stability | stability.mu_min | at least 1.0 | 1.1191 | ss_cold | met |
-| bias_startup | startup.settle_ns | at most 400 ns | 186.205 | ss_cold | met |
-| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 8.005 | tt sample 5 | met |
-| net_gain_mismatch | tune.gain_db | at least -3 dB | 4.731 | tt sample 6 | met |
-| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 13.739 | tt sample 7 | met |
-| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 14.184 | tt sample 7 | met |
-| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 114.999 | tt sample 5 | met |
-| model_agreement | model.fc_error_pct | at most 1 % | 0.1791 | tt | met |
-| model_coverage | model.coverage_mhz | at most 15 MHz | 9.597 | ss_cold | met |
+| coverage | tune.coverage_mhz | at most 15 MHz | 8.987 | ss_hot | met |
+| net_gain | tune.gain_db | at least -3 dB | 3.655 | ss_hot | met |
+| rejection_low | tune.rej_low_db | at least 10 dB | 12.083 | ss_hot | met |
+| rejection_high | tune.rej_high_db | at least 10 dB | 11.735 | ss_cold_fastpass | met |
+| noise_figure | tune.nf_db | at most 7 dB | 2.918 | ss_hot | met |
+| input_match | tune.s11_db | at most -7 dB | -8.948 | ff_hot | met |
+| wake_time | wake.settle_ns | at most 1000 ns | 378.01 | ss_cold | met |
+| ready_time | wake.ready_ns | at most 1200 ns | 999.69 | ss_cold | met |
+| ready_order | wake.ready_margin_ns | at least 0 ns | 590.42 | ss_cold | met |
+| active_power | wake.power_mw | at most 10 mW | 4.8961 | tt | met |
+| powerdown_current | powerdown.idd_ua | at most 5 uA | 3.27673 | ff_hot | met |
+| function_typical | wake.tone_gain_db | at least -3 dB | 5.563 | tt | met |
+| function | wake.tone_gain_db | at least -3 dB | 4.409 | ss_hot | met |
+| lna_stability | stability.mu_min | at least 1.0 | 1.1192 | ss_cold | met |
+| bias_startup | startup.settle_ns | at most 400 ns | 183.833 | ss_cold | met |
+| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 8.024 | tt sample 5 | met |
+| net_gain_mismatch | tune.gain_db | at least -3 dB | 4.64 | tt sample 6 | met |
+| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 13.689 | tt sample 5 | met |
+| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 13.994 | tt sample 6 | met |
+| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 117.693 | tt sample 5 | met |
+| model_agreement | model.fc_error_pct | at most 1 % | 0.1793 | tt | met |
+| model_coverage | model.coverage_mhz | at most 15 MHz | 9.596 | ss_cold | met |
 | logic_bench | logic.failures | at most 0 | 0 | tt | met |
 | logic_reset | logic.unknown_outputs | at most 0 | 0 | tt | met |
-| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 2.2901 | tt | met |
-| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1313 | tt | met |
+| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 2.3111 | tt | met |
+| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1254 | tt | met |
 | logic_route | flow.violations | at most 0 | 0 | tt | met |
-| iip3 | iip3.iip3_dbm | at least -10 dBm | -7.712 | tt | met, stretch |
-| net_gain_stretch | tune.gain_db | at least 3 dB | 4.937 | tt | met, stretch |
-| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 337.36 | ss_cold | met |
-| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1064.71 | ss_cold | met |
-| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 661.69 | ff_hot | met |
-| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 4.4 | ss_hot | met |
-| model_centre_error | model.centre_error_mhz | at most 5 MHz | 4.229 | tt | met |
-| bias_ok_ramp | supply.ramp_20us_v | at least 0.9 V | 0.92631 | tt | met |
-| bias_ok_slow_ramp | supply.ramp_1ms_v | at least 0.9 V | 0.924401 | tt | met |
-| bias_ok_dip | supply.dip_v | at least 0.9 V | 0.910097 | tt | met |
+| iip3 | iip3.iip3_dbm | at least -10 dBm | -7.725 | tt | met, stretch |
+| net_gain_stretch | tune.gain_db | at least 3 dB | 4.945 | tt | met, stretch |
+| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 374.84 | ss_cold | met |
+| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1034.58 | ss_cold | met |
+| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 626.85 | ss_hot | met |
+| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 4.409 | ss_hot | met |
+| model_centre_error | model.centre_error_mhz | at most 5 MHz | 4.232 | tt | met |
+| bias_ok_ramp | supply.ramp_20us_v | at least 0.9 V | 0.969894 | tt | met |
+| bias_ok_slow_ramp | supply.ramp_1ms_v | at least 0.9 V | 0.962438 | tt | met |
+| bias_ok_dip | supply.dip_v | at least 0.9 V | 0.916165 | tt | met |
+| bias_ok_ramp_trip | supply.ramp_20us_v | at most 1.0 V | 0.97948 | ff_hot | met |
+| bias_ok_slow_ramp_trip | supply.ramp_1ms_v | at most 1.0 V | 0.970714 | ff_hot | met |
+| bias_ok_hysteresis | supply.hysteresis_mv | at least 15 mV | 46.0744 | ss_cold_fastpass | met |
+| bias_ok_ramp_mismatch | supply.ramp_20us_v | from 0.9 to 1.0 V | 0.986136 | ff_hot sample 3 | met |
+| bias_ok_slow_ramp_mismatch | supply.ramp_1ms_v | from 0.9 to 1.0 V | 0.977089 | ff_hot sample 3 | met |
+| bias_ok_dip_mismatch | supply.dip_v | at least 0.9 V | 0.909002 | ss_hot sample 8 | met |
 
-The highest and lowest code centres of every corner, sample and crossing are given below. The corners and samples come from the same run, and the crossings from `make crossings` at commit 311b2a1, whose cells are those of 1f2b79a. The lowest highest-centre is 2.5304 GHz (ff_hot) and the highest lowest-centre 2.3285 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 30 MHz to spare at either end. Over the 32 corner combinations of `make sweep` that push the span's ends they are 2.5258 and 2.3296 GHz (design note 5.1).
+The highest and lowest code centres of every corner, sample and crossing are given below. The corners and samples come from the same run, and the crossings from `make crossings` at commit efe1b1c. The lowest highest-centre is 2.5304 GHz (ff_hot) and the highest lowest-centre 2.3285 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 30 MHz to spare at either end. Over the 32 corner combinations of `make sweep` that push the span's ends they are 2.5258 and 2.3296 GHz (design note 5.1).
 
 | Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |
 |---|---|---|---|
-| ff_hot | 2.1183 | 2.5304 | 31.2 |
-| ss_cold | 2.3285 | 2.7701 | 19.6 |
+| ff_hot | 2.1184 | 2.5304 | 31.2 |
+| ss_cold | 2.3285 | 2.7700 | 19.6 |
 | ss_cold_fastpass | 2.2199 | 2.5887 | 15.2 |
 | ss_hot | 2.3110 | 2.7685 | 18.0 |
 | tt | 2.1988 | 2.6640 | 15.8 |
-| tt sample 1 | 2.1993 | 2.6638 | 15.8 |
-| tt sample 2 | 2.2003 | 2.6639 | 15.8 |
-| tt sample 3 | 2.1984 | 2.6637 | 15.7 |
-| tt sample 4 | 2.1990 | 2.6641 | 16.0 |
-| tt sample 5 | 2.1996 | 2.6639 | 16.0 |
-| tt sample 6 | 2.1983 | 2.6624 | 16.0 |
-| tt sample 7 | 2.1983 | 2.6650 | 15.9 |
-| tt sample 8 | 2.2007 | 2.6643 | 15.7 |
-| ff_cold | 2.1086 | 2.5665 | 19.9 |
+| tt sample 1 | 2.1998 | 2.6652 | 16.0 |
+| tt sample 2 | 2.1995 | 2.6648 | 16.0 |
+| tt sample 3 | 2.1993 | 2.6642 | 15.8 |
+| tt sample 4 | 2.1997 | 2.6637 | 15.8 |
+| tt sample 5 | 2.1975 | 2.6647 | 16.0 |
+| tt sample 6 | 2.1988 | 2.6623 | 15.8 |
+| tt sample 7 | 2.1997 | 2.6653 | 15.7 |
+| tt sample 8 | 2.2010 | 2.6642 | 15.8 |
+| ff_cold | 2.1087 | 2.5665 | 19.9 |
 | ff_hot_lv | 2.1390 | 2.5497 | 13.9 |
-| ff_hot_slowpass | 2.2128 | 2.6982 | 17.3 |
-| ss_cold_hv | 2.2619 | 2.7730 | 18.1 |
+| ff_hot_slowpass | 2.2128 | 2.6981 | 17.3 |
+| ss_cold_hv | 2.2620 | 2.7730 | 18.1 |
 
 Beyond the rows, the design holds margins under the RF mode at every corner, sample and crossing: rejection of at least 11.5 dB on both sides (worst 11.74 dB, upper, at ss_cold_fastpass), coverage of at most 12 MHz (worst 9.05 MHz at ss_cold_hv), net gain of at least 3 dB (worst 3.23 dB at ff_hot_slowpass), and the span's ends given above. The passband is 8 to 11% wide at the tuned codes. The kit's default MOS mode, which the wake benches keep, leaves out the MOSCAPs' channel resistance (design notes 2.8 and 2.9).
 
@@ -150,11 +156,11 @@ The sequencer is synthesised by Yosys (synth/wake_sequencer.tcl) to the kit's st
 
 The LNA core and the resonator core are each drawn by one Magic Tcl script (layout/lna_core.tcl, layout/resonator_core.tcl) from the kit's device generators. `make layout` writes their GDS to build/layout, and layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic does not write. The coils stay outside the drawn cells, because Magic extracts no inductance. Each core has a configuration of kind analog with one row of the project's own, and the main configuration simulates the netlist that signoff extracts from its layout in place of its schematic. The schematics of the two cores carry no estimated wire loads, since their layouts exist.
 
-The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit 1f2b79a (section 7).
+The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit efe1b1c (section 7).
 
 | Cell | Size | Extracted devices | Matching | Own row, worst figure | DRC and LVS |
 |---|---|---|---|---|---|
-| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.24 dB at ff_hot | zero errors, match |
+| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.25 dB at ff_hot | zero errors, match |
 | resonator_core | 113.8 x 238.5 um | 50 MOS fingers, 19 cmim, 2 rppd | node_a and node_b sub-banks and their level nets mirrored about the centre line | insertion loss at code 16 at most 9 dB: 8.57 dB at ff_hot | zero errors, match |
 
 The LNA's source and drain bands carry Metal3 to Metal5 on continuous via fields, with TopMetal1 on the source strap and at the drain landing, and every finger column has two stacked Via1 and Via2 cuts. Every strap and via field on the DC path stays within the densities of the kit's technology LEF at 4.38 mA, the highest LNA current of any corner (design note 1.11). Extraction is capacitance only, so about 6 to 10 ohm of wiring left in the gate path and under 1 ohm in the source path are in no figure. By hand they add 0.3 to 0.5 dB to the noise figure (design note 1.13).
@@ -165,7 +171,7 @@ The extracted capacitance of the main nets is given below against the wire loads
 |---|---|---|
 | node_a, node_b | 22.0 fF, 21.8 fF | 10 fF each |
 | res_in, rf_out | 6.9 fF, 5.7 fF | 5 fF each |
-| LNA gate | 72.2 fF (18.3 fF of it to casc) | 10 fF |
+| LNA gate | 71.8 fF (18.3 fF of it to casc) | 10 fF |
 | LNA src | 72.2 fF | 10 fF |
 | LNA casc | 120.4 fF | 5 fF |
 | LNA drain | 77.5 fF | 10 fF |
@@ -196,71 +202,87 @@ Block benches that carry no rows are kept for design: `signoff sim signoff/prese
 
 ## 7. Run times
 
-The command benches print their own CPU time, and the stability deck's time is the wall time of its single-core run. All are from the sign-off run of commit 1f2b79a, in which signoff ran up to ten runs side by side on eight cores. `.ci/run` took 1879 s (31 minutes 19 seconds) of wall time and 11003 CPU s (183 minutes) in all, by its own accounting, of which the preselector configuration took 1655 s for the rows and 95 s for its three planted faults, and the two drawn cores about a minute each. Part of that run shared the machine with other work, so its CPU times are somewhat high.
+The command benches print their own CPU time, and the stability deck's time is the wall time of its single-core run. All are from the sign-off run of commit efe1b1c, in which signoff ran up to ten runs side by side on eight cores. `.ci/run` took 1302 s (21 minutes 42 seconds) of wall time and 7502 CPU s (125 minutes) in all, by its own accounting, of which the preselector configuration took 1090 s for the rows and 132 s for its four planted faults, and the two drawn cores about half a minute each.
 
 | Bench | Corner | Seconds | Kind |
 |---|---|---|---|
-| flow | tt | 115.9 | CPU |
-| iip3 | tt | 232.0 | CPU |
-| logic | tt | 0.3 | CPU |
-| model | ff_hot | 61.0 | CPU |
-| model | ss_cold | 64.4 | CPU |
-| model | ss_cold_fastpass | 62.4 | CPU |
-| model | ss_hot | 63.1 | CPU |
-| model | tt | 61.5 | CPU |
-| powerdown | ff_hot | 61.3 | CPU |
-| powerdown | ss_cold | 56.6 | CPU |
-| powerdown | ss_cold_fastpass | 55.7 | CPU |
-| powerdown | ss_hot | 61.5 | CPU |
-| powerdown | tt | 54.5 | CPU |
-| stability | ff_hot | 50 | wall |
-| stability | ss_cold | 48 | wall |
-| stability | ss_cold_fastpass | 45 | wall |
-| stability | ss_hot | 44 | wall |
-| stability | tt | 45 | wall |
-| startup | ff_hot | 32.4 | CPU |
-| startup | ss_cold | 32.1 | CPU |
-| startup | ss_cold_fastpass | 32.6 | CPU |
-| startup | ss_hot | 33.0 | CPU |
-| startup | tt | 32.4 | CPU |
-| startup | tt_sample_1 | 32.4 | CPU |
-| startup | tt_sample_2 | 32.4 | CPU |
-| startup | tt_sample_3 | 32.1 | CPU |
-| startup | tt_sample_4 | 32.4 | CPU |
-| startup | tt_sample_5 | 33.1 | CPU |
-| startup | tt_sample_6 | 31.7 | CPU |
-| startup | tt_sample_7 | 31.9 | CPU |
-| startup | tt_sample_8 | 31.8 | CPU |
-| supply | ff_hot | 12.5 | CPU |
-| supply | ss_cold | 12.9 | CPU |
-| supply | ss_cold_fastpass | 12.6 | CPU |
-| supply | ss_hot | 12.8 | CPU |
-| supply | tt | 12.9 | CPU |
-| tune | ff_hot | 36.5 | CPU |
-| tune | ss_cold | 37.3 | CPU |
-| tune | ss_cold_fastpass | 36.3 | CPU |
-| tune | ss_hot | 37.0 | CPU |
-| tune | tt | 36.0 | CPU |
-| tune | tt_sample_1 | 38.6 | CPU |
-| tune | tt_sample_2 | 37.9 | CPU |
-| tune | tt_sample_3 | 39.6 | CPU |
-| tune | tt_sample_4 | 38.2 | CPU |
-| tune | tt_sample_5 | 39.4 | CPU |
-| tune | tt_sample_6 | 38.1 | CPU |
-| tune | tt_sample_7 | 39.1 | CPU |
-| tune | tt_sample_8 | 37.9 | CPU |
-| wake | ff_hot | 826.4 | CPU |
-| wake | ss_cold | 799.2 | CPU |
-| wake | ss_cold_fastpass | 829.9 | CPU |
-| wake | ss_hot | 798.7 | CPU |
-| wake | tt | 816.9 | CPU |
-| wake_ramp | ff_hot | 859.0 | CPU |
-| wake_ramp | ss_cold | 818.7 | CPU |
-| wake_ramp | ss_cold_fastpass | 828.2 | CPU |
-| wake_ramp | ss_hot | 801.0 | CPU |
-| wake_ramp | tt | 823.2 | CPU |
+| flow | tt | 71.6 | CPU |
+| iip3 | tt | 145.3 | CPU |
+| logic | tt | 0.2 | CPU |
+| model | ff_hot | 49.0 | CPU |
+| model | ss_cold | 49.0 | CPU |
+| model | ss_cold_fastpass | 51.6 | CPU |
+| model | ss_hot | 50.0 | CPU |
+| model | tt | 49.7 | CPU |
+| powerdown | ff_hot | 46.2 | CPU |
+| powerdown | ss_cold | 44.4 | CPU |
+| powerdown | ss_cold_fastpass | 43.1 | CPU |
+| powerdown | ss_hot | 44.2 | CPU |
+| powerdown | tt | 42.3 | CPU |
+| stability | ff_hot | 25 | wall |
+| stability | ss_cold | 26 | wall |
+| stability | ss_cold_fastpass | 25 | wall |
+| stability | ss_hot | 25 | wall |
+| stability | tt | 25 | wall |
+| startup | ff_hot | 21.5 | CPU |
+| startup | ss_cold | 22.9 | CPU |
+| startup | ss_cold_fastpass | 21.2 | CPU |
+| startup | ss_hot | 21.2 | CPU |
+| startup | tt | 19.7 | CPU |
+| startup | tt_sample_1 | 20.1 | CPU |
+| startup | tt_sample_2 | 19.5 | CPU |
+| startup | tt_sample_3 | 19.2 | CPU |
+| startup | tt_sample_4 | 18.9 | CPU |
+| startup | tt_sample_5 | 21.7 | CPU |
+| startup | tt_sample_6 | 19.2 | CPU |
+| startup | tt_sample_7 | 21.1 | CPU |
+| startup | tt_sample_8 | 20.5 | CPU |
+| supply | ff_hot | 10.6 | CPU |
+| supply | ff_hot_sample_1 | 9.1 | CPU |
+| supply | ff_hot_sample_2 | 9.0 | CPU |
+| supply | ff_hot_sample_3 | 8.9 | CPU |
+| supply | ff_hot_sample_4 | 9.4 | CPU |
+| supply | ff_hot_sample_5 | 8.7 | CPU |
+| supply | ff_hot_sample_6 | 7.9 | CPU |
+| supply | ff_hot_sample_7 | 8.7 | CPU |
+| supply | ff_hot_sample_8 | 9.3 | CPU |
+| supply | ss_cold | 10.0 | CPU |
+| supply | ss_cold_fastpass | 10.0 | CPU |
+| supply | ss_hot | 10.5 | CPU |
+| supply | ss_hot_sample_1 | 10.0 | CPU |
+| supply | ss_hot_sample_2 | 10.2 | CPU |
+| supply | ss_hot_sample_3 | 8.8 | CPU |
+| supply | ss_hot_sample_4 | 10.0 | CPU |
+| supply | ss_hot_sample_5 | 8.7 | CPU |
+| supply | ss_hot_sample_6 | 10.3 | CPU |
+| supply | ss_hot_sample_7 | 10.2 | CPU |
+| supply | ss_hot_sample_8 | 8.9 | CPU |
+| supply | tt | 9.3 | CPU |
+| tune | ff_hot | 32.0 | CPU |
+| tune | ss_cold | 34.3 | CPU |
+| tune | ss_cold_fastpass | 34.9 | CPU |
+| tune | ss_hot | 33.8 | CPU |
+| tune | tt | 32.8 | CPU |
+| tune | tt_sample_1 | 26.8 | CPU |
+| tune | tt_sample_2 | 26.5 | CPU |
+| tune | tt_sample_3 | 25.4 | CPU |
+| tune | tt_sample_4 | 25.6 | CPU |
+| tune | tt_sample_5 | 25.9 | CPU |
+| tune | tt_sample_6 | 25.8 | CPU |
+| tune | tt_sample_7 | 26.6 | CPU |
+| tune | tt_sample_8 | 25.1 | CPU |
+| wake | ff_hot | 522.7 | CPU |
+| wake | ss_cold | 504.2 | CPU |
+| wake | ss_cold_fastpass | 522.5 | CPU |
+| wake | ss_hot | 486.6 | CPU |
+| wake | tt | 519.0 | CPU |
+| wake_ramp | ff_hot | 562.2 | CPU |
+| wake_ramp | ss_cold | 535.9 | CPU |
+| wake_ramp | ss_cold_fastpass | 566.4 | CPU |
+| wake_ramp | ss_hot | 527.4 | CPU |
+| wake_ramp | tt | 548.1 | CPU |
 
-CI is still just over its aims of 30 minutes and 180 CPU minutes, because of the wake transients. Merging the drawn cores' parallel fingers halved each wake case, from 1180 to 1410 CPU s to 799 to 859 s here, with every wake figure within 0.004 ns and 0.01 dB of the unmerged run at tt and ss_cold, but that is still over the plan's 600 s a corner. What is left is the DAC's and bias_ref's devices, and no step or tolerance that stayed within 5 ns and 0.05 dB of today's figures saved more (design notes 4.4 and 4.5). The ten wake runs set the wall time, so signoff runs two jobs more than cores. The tune bench took 36 to 40 s against 74 to 139 s before, after the code sweep's operating points were seeded (design note 4.6), the model bench 61 to 64 s, startup 32 to 33 s, powerdown 55 to 62 s, supply 13 s and iip3 232 s. Against the plan's budgets, wake, iip3 and the flow bench (116 s) are over, and the rest are within.
+CI is within its aims of 30 minutes and 180 CPU minutes in this run, on a machine that ran nothing else. The wake transients set the wall time, and signoff runs two jobs more than cores so that the ten of them share one wave. Each wake case took 487 to 566 CPU s after the drawn cores' parallel fingers were merged (design notes 4.4 and 4.5), so the two cases of a corner took 1014 to 1089 s against the plan's 600 s for both. The earlier run of commit 1f2b79a, which shared its machine with other work, took 799 to 859 s a case and 31 minutes in all. The tune bench took 32 to 35 s, the model bench 49 to 52 s, startup 20 to 23 s, powerdown 42 to 46 s, supply 9 to 11 s and iip3 145 s. Against the plan's budgets, wake, iip3 and the flow bench (72 s) are over, and the rest are within.
 
 ## 8. Benches
 
@@ -282,11 +304,11 @@ Each row of the specification names a figure BENCH.NAME, and the benches below p
 
 The centre of a code is the midpoint of the two -3 dB edges of S21 around its peak, and gain is S21 at that centre. Rejection is taken 300 MHz either side of the centre, below the passband peak. The noise figure is referred to 290 K with noiseless 50 ohm source and load resistors. Settling is the last time after the en edge (or after the supply reaches 90%) at which the output envelope lies more than 1 dB from the AC gain at 2.40 GHz of the same code, corner and loads. Ready moves by up to one clock period with the phase of the release against the clock, so `ready_ns` is the latest ready time over that phase and `ready_margin_ns` is the earliest ready time less the settling time, both derived from the simulated release.
 
-Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). They take no mismatch samples, except startup and supply, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt the wake bench's AC reference lies 0.53 dB above (5.65 against 5.12 dB at code 17) against the tune bench's RF-mode S21 at 2.40 GHz at the same code. The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
+Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). They take no mismatch samples, except startup and supply, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt the wake bench's AC reference at 2.40 GHz lies 0.54 dB above the tune bench's RF-mode gain at the same code's centre (5.66 against 5.12 dB at code 17, centre 2.404 GHz). The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
 
 ## 9. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds no row, because every row of the specification and of the project has its bench and is met at every corner it names, and every part and fault is built. Two design targets beyond the rows stay open: a wake case takes more than the plan's 600 CPU s a corner (section 7, design note 4.5), and the supply detector's trip point reaches 1.07 V at ss, 85 C with fast resistors (design note 3.11).
+`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds no row, because every row of the specification and of the project has its bench and is met at every corner it names, and every part and fault is built. One design target beyond the rows stays open: the supply detector's static hysteresis, 12.4 mV at ss_hot and 12.9 mV at ff_hot on 400 us ramps, is under the plan's 15 mV (design note 3.19). The row on the hysteresis, which takes the 20 us ramp's trip less the dip figure, is met with 46 mV or more.
 
 Five faults are planted, each a patch in tests/faults that signoff applies to a copy of the project.
 
