@@ -12,7 +12,7 @@ CORES         := lna_core resonator_core
 MODEL         := build/model/preselector.osdi
 MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
-TYPICAL       := tune wake wake_ramp powerdown stability startup iip3 model logic flow
+TYPICAL       := tune wake wake_ramp powerdown stability startup supply iip3 model logic flow
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS     := ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_fastpass,ff_hot_slowpass
 

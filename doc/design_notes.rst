@@ -574,8 +574,9 @@ benches. Runs are schematic runs in ngspice unless a note says extracted.
    takes the rising trip on the 20 us ramp less the dip figure, 46 to
    58 mV, which adds the detector's lag on the dip's 1 us edge. Each
    millivolt of static hysteresis costs about one of the dip figure, whose
-   worst value over the sweep lies 6 mV above 0.90 V, so the static
-   hysteresis is left at 12.4 mV. The hysteresis switch XMV10 shorts a
+   worst value over the sweep lies 6 mV above 0.90 V, and 4 mV above it
+   at tt with 8 mismatch samples (0.9039 V at sample 8, supply bench at tt
+   on the cells of efe1b1c), so the static hysteresis is left at 12.4 mV. The hysteresis switch XMV10 shorts a
    51 kohm segment of the emitter divider.
 
 3.20 Ready after a supply ramp with the new detector
