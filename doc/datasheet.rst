@@ -519,7 +519,8 @@ clone. The IIP3 and stretch gain rows gate nothing.
 
 With the supply in range, a rising en starts the bias reference, the DAC
 string and a 330 ns pre-charge of the LNA gate. bias_ok rises once the
-reference current passes half its value. The sequencer's clear is released
+reference current passes half its value and the supply detector reads the
+supply as good, which it does 53 to 105 ns after en, ahead of the current. The sequencer's clear is released
 when en and bias_ok are both high, the release passes two flip-flops, and
 ready rises after 24 further periods of the 32 MHz clock. A falling en clears
 the sequencer at once, so ready falls and the next en edge restarts the
