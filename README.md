@@ -27,7 +27,7 @@ The resonator's two arms (10 nH each) and its centre stub coil set a coupling of
 
 ## 2. Results
 
-The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code and the supply detector, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit efe1b1c made by `.ci/run` in a fresh clone on 2026-12-21, in which every configuration ended in SIGNOFF PASS and the five planted faults were caught. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of the extracted resonator core in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. Later commits change only documents, plots, tools/results_table.py, a comment in benches/hbt_spread.toml and the typical run's list of benches in the Makefile, none of which `make check` uses.
+The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code and the supply detector, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit efe1b1c made by `.ci/run` in a fresh clone on 2026-12-21, in which every configuration ended in SIGNOFF PASS and the five planted faults were caught. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of the extracted resonator core in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. Later commits change only documents, plots, tools/results_table.py, a comment in benches/hbt_spread.toml, the typical run's list of benches in the Makefile, which `make check` does not use, and the comment and stated reason of the supply mismatch rows in signoff/preselector.toml, which change no figure.
 
 | Row | Figure | Limit | Worst | Corner | Status |
 |---|---|---|---|---|---|
