@@ -12,11 +12,11 @@ CORES         := lna_core resonator_core
 MODEL         := build/model/preselector.osdi
 MAGICRC       := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PY    ?= $(or $(PYTHON_EXE),/opt/eda/bin/python)
-TYPICAL       := tune wake wake_ramp powerdown stability startup supply iip3 model logic flow
+TYPICAL       := tune tune_telemetry wake wake_ramp powerdown stability startup supply iip3 model logic flow
 CONFIGS       := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CROSSINGS     := ss_cold_hv,ff_hot_lv,ff_cold,ss_cold_fastpass,ff_hot_slowpass
 
-.PHONY: all build venv logic layout model typical crossings sweep hbt records plots test check clean
+.PHONY: all build venv logic layout model typical crossings sweep hbt band-change records plots test check clean
 
 all: build typical
 
@@ -95,6 +95,11 @@ hbt: build
 	signoff sim benches/hbt_spread.toml vbe supply --samples 0 \
 	    --corner tt,ss_hot,ff_hot,ss_cold,$(subst $(space),$(comma),$(HBT_CORNERS)) --out build/signoff/hbt_spread
 	@cat build/signoff/hbt_spread/spec/table.md
+
+# Band change with en high at tt, main band to telemetry band, outside CI,
+# about 15 minutes on one core. The design notes record its figures.
+band-change: build
+	signoff sim $(CONFIG) band_change --corner tt --out build/signoff/band_change
 
 # Model records at every corner and at -20, 27 and 85 C, outside CI, about 3 minutes on 2 cores
 records: build

@@ -204,7 +204,7 @@ def lna_run(corner):
     deck = (f"* model bench: LNA with bias_ref at {corner.name}\n" + corner.preamble("lna")
             + f"Vdd vdd 0 {corner.vdd}\nVen en_src 0 {corner.vdd}\nRen en_src en 1k\n"
             + "Xbias en ibias pchg bias_ok vdd 0 bias_ref\nCok bias_ok 0 5f\n"
-            + "Xlna p1 p2 ibias pchg vdd 0 lna\n"
+            + "Xlna p1 p2 ibias pchg 0 vdd 0 lna\n"
             + "V1 s1 0 dc 0 ac 1\nR1 s1 p1 50 noisy=0\nV2 s2 0 dc 0 ac 0\nR2 s2 p2 50 noisy=0\n"
             + control([f"ac {sweep}", "write lna.raw v(p1) v(p2)",
                        "alter v1 acmag = 0", "alter v2 acmag = 1",
@@ -456,7 +456,7 @@ def write_curves(path, bands, transistors):
 
 def main():
     corner = spice.Corner()
-    print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core",)))
+    print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core", "resonator_low_core")))
     lna_cell, resonator_cell = ROOT / "cells/lna.spice", ROOT / "cells/resonator.spice"
 
     # DAC

@@ -4,6 +4,7 @@ powerdown bench: enable low with the clock running
 * ----------------------------------------------------------------------------
 .include cells/lna.spice
 .include cells/resonator.spice
+.include cells/resonator_low.spice
 .include cells/rf_front.spice
 .include cells/preselector.spice
 
@@ -14,6 +15,8 @@ Rsource  rf_src   rf_in    50
 Rload    rf_out   0        50
 Ven      en_src   0        0
 Ren      en_src   en       1k
+Vband    band_src 0        0
+Rband    band_src band     1k
 Cready   ready    0        5f
 
 * Tune word 10101
@@ -32,7 +35,7 @@ Rt0      t0_src   tune0    1k
 Vclk     clk_src  0        pulse(0 {vdd} 5n 0.3n 0.3n 15.325n 31.25n)
 Rclk     clk_src  clk      100
 
-Xdut rf_in rf_out tune4 tune3 tune2 tune1 tune0 en clk ready vdd 0 preselector
+Xdut rf_in rf_out tune4 tune3 tune2 tune1 tune0 band en clk ready vdd 0 preselector
 
 .control
 set num_threads=1
@@ -40,5 +43,13 @@ tran 1n 1.5u
 meas tran idd_avg avg i(vdd) from=0.5u to=1.5u
 let idd_ua = -idd_avg * 1e6
 print idd_ua
+
+* telemetry band
+let supply = @vdd[dc]
+alter vband dc = $&supply
+tran 1n 1.5u
+meas tran idd_telemetry avg i(vdd) from=0.5u to=1.5u
+let idd_telemetry_ua = -idd_telemetry * 1e6
+print idd_telemetry_ua
 .endc
 .end

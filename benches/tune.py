@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # tune.py   Tuning, gain, rejection, noise and match over the codes
 # ----------------------------------------------------------------------------
+import argparse
 import sys
 from pathlib import Path
 
@@ -11,11 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import MeasureError, macro, netlist, rf, spice  # noqa: E402
 
-TARGETS = (2.36e9, 2.43e9, 2.50e9)
-NOISE_BAND = (2.30e9, 2.56e9, 53)
 
-
-def noise_deck(corner, chosen, nodesets):
+def noise_deck(corner, chosen, nodesets, band):
     lines = [".control", "set num_threads=1", "set appendwrite"]
     for code, centre in chosen:
         lines += macro.set_code(code, corner.vdd)
@@ -24,47 +22,59 @@ def noise_deck(corner, chosen, nodesets):
 
     # Noise across the band
     # Only the datasheet plots read noise_band.raw. It runs last and changes no printed figure.
-    start, stop, points = NOISE_BAND
+    start, stop, points = band.noise
     for code, _ in chosen:
         lines += macro.set_code(code, corner.vdd)
         lines += [f"noise v(rf_out) vrf lin {points} {start:.6e} {stop:.6e}",
                   "setplot previous", "write noise_band.raw inoise_spectrum"]
     lines += [".endc"]
-    return macro.front(corner, "tune noise") + nodesets + "\n".join(lines) + "\n"
+    return macro.front(corner, "tune noise", band=band) + nodesets + "\n".join(lines) + "\n"
+
+
+def power(corner):
+    """Supply power of the front end from the operating point, in mW."""
+    (plot,) = spice.plots(corner.folder, "op")
+    if "i(vdd)" not in plot.vectors:
+        raise MeasureError("the operating point holds no supply current")
+    return -corner.vdd * plot["i(vdd)"][0].real * 1e3
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("band", nargs="?", default="main", choices=sorted(macro.BANDS))
+    band = macro.BANDS[parser.parse_args().band]
     corner = spice.Corner()
 
     # MOSCAP loss
     # The kit's default MOS mode leaves out the channel resistance, so every
     # finger of the drawn resonator runs in the RF mode, each with its own gate
     # resistance. The LNA's fingers share all four nets and run as one device.
-    print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core",)))
-    nodesets = macro.operating_point(corner, "tune bench, operating point")
-    bands, centres = macro.sweep(corner, "tune bench", nodesets)
+    print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core", "resonator_low_core")))
+    nodesets = macro.operating_point(corner, "tune bench, operating point", band=band)
+    print(f"power_mw = {power(corner):.4f}")
+    bands, centres = macro.sweep(corner, "tune bench", nodesets, band)
 
     # Code table
     print("* code  centre_ghz  gain_db  bw_pct")
-    for code, band in enumerate(bands):
-        if band:
-            print(f"* {code:4d}  {band['centre_hz'] / 1e9:10.4f}  {band['gain_db']:7.2f}  "
-                  f"{100 * band['bandwidth_hz'] / band['centre_hz']:6.2f}")
+    for code, found in enumerate(bands):
+        if found:
+            print(f"* {code:4d}  {found['centre_hz'] / 1e9:10.4f}  {found['gain_db']:7.2f}  "
+                  f"{100 * found['bandwidth_hz'] / found['centre_hz']:6.2f}")
 
     measured = centres[np.isfinite(centres)]
-    print(f"coverage_mhz = {rf.coverage(measured, *macro.BAND) / 1e6:.3f}")
-    print(f"step_mhz = {rf.largest_step(measured, *macro.BAND) / 1e6:.3f}")
+    print(f"coverage_mhz = {band.coverage(measured) / 1e6:.3f}")
+    print(f"step_mhz = {band.largest_step(measured) / 1e6:.3f}")
     print(f"span_low_ghz = {np.min(measured) / 1e9:.4f}")
     print(f"span_high_ghz = {np.max(measured) / 1e9:.4f}")
 
-    tuned = [(code, centres[code]) for code in (rf.nearest_code(centres, target) for target in TARGETS)]
-    for target, (code, centre) in zip(TARGETS, tuned):
+    tuned = [(code, centres[code]) for code in (rf.nearest_code(centres, target) for target in band.targets)]
+    for target, (code, centre) in zip(band.targets, tuned):
         print(f"* {target / 1e9:.2f} GHz: code {code}, centre {centre / 1e9:.4f} GHz")
-    wide = macro.wide(corner, "tune bench, tuned codes", sorted({code for code, _ in tuned}), nodesets)
+    wide = macro.wide(corner, "tune bench, tuned codes", sorted({code for code, _ in tuned}), nodesets, band)
     chosen = {code: macro.skirts(band) for code, band in wide.items()}
-    tuned = [(code, chosen[code]["centre_hz"]) for code, _ in tuned]
+    tuned = [(code, chosen[code]["centre_hz"]) for code in sorted({code for code, _ in tuned})]
 
-    spice.run(corner.folder, "noise", noise_deck(corner, tuned, nodesets))
+    spice.run(corner.folder, "noise", noise_deck(corner, tuned, nodesets, band))
     noise = spice.plots(corner.folder, "noise")
     if len(noise) != len(tuned):
         raise MeasureError(f"expected {len(tuned)} noise plots, found {len(noise)}")
