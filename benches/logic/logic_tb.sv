@@ -12,18 +12,22 @@ module logic_tb;
   // so ready rises on the 27th rising clock edge after the release.
   localparam int READY_EDGE = COUNTED + 3;
 
+  // A band change reaches the clear's release through the two band stages.
+  localparam int BAND_EDGE = READY_EDGE + 2;
+
   // ----------------------------------------------------------------------------
   // Clock, model and sequencer
   // ----------------------------------------------------------------------------
   logic clk = 1'b0;
   logic en;
+  logic band;
   logic bias_ok;
   logic ready;
 
   always #(PERIOD / 2) clk = ~clk;
 
   bias_reference bias (.en(en), .bias_ok(bias_ok));
-  wake_sequencer dut  (.clk(clk), .en(en), .bias_ok(bias_ok), .ready(ready));
+  wake_sequencer dut  (.clk(clk), .en(en), .band(band), .bias_ok(bias_ok), .ready(ready));
 
   // ----------------------------------------------------------------------------
   // Checks
@@ -48,7 +52,7 @@ module logic_tb;
   always @(en)
     if (en !== 1'b1) low_since = $realtime;
 
-  always @(dut.clk_gated or dut.release_sync or dut.count or dut.ready)
+  always @(dut.clk_gated or dut.band_sync or dut.release_sync or dut.count or dut.counted or dut.ready)
     if (en === 1'b0 && $realtime - low_since > 1.0) toggles++;
 
   always @(posedge en) begin
@@ -66,21 +70,22 @@ module logic_tb;
     #(offset_ns);
   endtask
 
-  // From a release, ready must stay low up to READY_EDGE and then stay high.
-  task automatic expect_ready(input string name);
+  // From a release, ready must stay low up to the given edge and then stay
+  // high.
+  task automatic expect_ready(input string name, input int ready_edge = READY_EDGE);
     int rise_edge = 0;
     bit dropped   = 1'b0;
-    for (int edge_index = 1; edge_index <= READY_EDGE + 8; edge_index++) begin
+    for (int edge_index = 1; edge_index <= ready_edge + 8; edge_index++) begin
       @(posedge clk);
       #1;
       if (ready === 1'b1 && rise_edge == 0) rise_edge = edge_index;
       if (ready !== 1'b1 && rise_edge != 0) dropped = 1'b1;
     end
     if (rise_edge == 0)
-      check(1'b0, name, $sformatf("ready did not rise within %0d edges of the release", READY_EDGE + 8));
+      check(1'b0, name, $sformatf("ready did not rise within %0d edges of the release", ready_edge + 8));
     else
-      check(rise_edge == READY_EDGE, name,
-            $sformatf("ready rose on edge %0d after the release, expected %0d", rise_edge, READY_EDGE));
+      check(rise_edge == ready_edge, name,
+            $sformatf("ready rose on edge %0d after the release, expected %0d", rise_edge, ready_edge));
     check(!dropped, name, "ready fell again after rising");
   endtask
 
@@ -120,16 +125,16 @@ module logic_tb;
   // ----------------------------------------------------------------------------
   // en edges inside and outside the high phase of the clock, bias_ok 85 to
   // 135 ns behind en, so the release takes several phases against the clock
-  task automatic wake_cases;
+  task automatic wake_cases(input string prefix, input string fall_name);
     for (int phase = 0; phase < 2; phase++)
       for (int delay = 0; delay < 3; delay++) begin
         realtime offset = phase ? 20.0 : 3.0;
         bias.rise_ns = 85.0 + 25.0 * delay;
         at_phase(offset);
         en = 1'b1;
-        await_release("wake_before_release");
-        expect_ready($sformatf("wake_%0.0f_%0.0f", offset, bias.rise_ns));
-        drop_enable("enable_fall", offset + 4.0);
+        await_release({prefix, "_before_release"});
+        expect_ready($sformatf("%s_%0.0f_%0.0f", prefix, offset, bias.rise_ns));
+        drop_enable(fall_name, offset + 4.0);
       end
   endtask
 
@@ -225,6 +230,95 @@ module logic_tb;
     drop_enable("restart_short_fall", 9.0);
   endtask
 
+  // band changes in power-down, 10 ns before en and 5 ns after it, none of
+  // which may move the ready time
+  task automatic band_asleep_cases;
+    repeat (6) @(posedge clk);
+    at_phase(7.0);
+    band = ~band;
+    repeat (6) @(posedge clk);
+    at_phase(12.0);
+    band = ~band;
+    at_phase(25.0);
+    band = ~band;
+    bias.rise_ns = 85.0;
+    at_phase(20.0);
+    en = 1'b1;
+    await_release("band_asleep_release");
+    expect_ready("band_asleep");
+    drop_enable("band_asleep_fall", 5.0);
+
+    at_phase(10.0);
+    band = ~band;
+    #10;
+    en = 1'b1;
+    await_release("band_before_en_release");
+    expect_ready("band_before_en");
+    drop_enable("band_before_en_fall", 14.0);
+
+    at_phase(20.0);
+    en = 1'b1;
+    #5;
+    band = ~band;
+    await_release("band_after_en_release");
+    expect_ready("band_after_en");
+    drop_enable("band_after_en_fall", 8.0);
+  endtask
+
+  // band changes mid-count, after ready, faster than the count, and in
+  // pulses shorter than a period between two edges and across one
+  task automatic band_cases;
+    realtime since;
+    bias.rise_ns = 100.0;
+    at_phase(9.0);
+    en = 1'b1;
+    await_release("band_first_release");
+    repeat (12) @(posedge clk);
+
+    at_phase(6.0);
+    band = ~band;
+    expect_ready("band_mid_count", BAND_EDGE);
+
+    at_phase(21.0);
+    band = ~band;
+    #0.01;
+    check(ready === 1'b0, "band_after_ready", "ready did not fall at once with band");
+    expect_ready("band_after_ready", BAND_EDGE);
+
+    // five changes 8 to 12 edges apart
+    at_phase(13.0);
+    since = $realtime;
+    band = ~band;
+    #0.01;
+    check(ready === 1'b0, "band_toggle", "ready did not fall at once with band");
+    for (int index = 1; index < 5; index++) begin
+      repeat (7 + index) @(posedge clk);
+      #(2.0 + 6.0 * index);
+      band = ~band;
+    end
+    check(ready_rose_at < since, "band_toggle", "ready rose while band was changing");
+    expect_ready("band_toggle", BAND_EDGE);
+
+    // An 8 ns pulse between edges clears but never reaches the band stages.
+    at_phase(18.0);
+    band = ~band;
+    #0.01;
+    check(ready === 1'b0, "band_pulse_between_edges", "ready did not fall at once with band");
+    #8;
+    band = ~band;
+    expect_ready("band_pulse_between_edges");
+
+    // A 10 ns pulse across an edge passes through both band stages.
+    at_phase(26.0);
+    band = ~band;
+    #0.01;
+    check(ready === 1'b0, "band_pulse_across_edge", "ready did not fall at once with band");
+    #10;
+    band = ~band;
+    expect_ready("band_pulse_across_edge", BAND_EDGE);
+    drop_enable("band_fall", 17.0);
+  endtask
+
   // power-down with the clock running, bias_ok glitching high and low
   task automatic quiet_cases;
     en = 1'b0;
@@ -242,15 +336,21 @@ module logic_tb;
   // Run
   // ----------------------------------------------------------------------------
   initial begin
-    #1 en = 1'b0;
+    #1;
+    en   = 1'b0;
+    band = 1'b1;
     repeat (4) @(posedge clk);
     check(ready === 1'b0, "power_up", "ready was not low after power-up with en low");
 
-    wake_cases;
+    // band high from power-up, then low from the power-down changes on
+    wake_cases("wake_band_high", "band_high_enable_fall");
+    band_asleep_cases;
+    wake_cases("wake", "enable_fall");
     held_low_case;
     mid_count_cases;
     short_pulse_cases;
     restart_cases;
+    band_cases;
     quiet_cases;
 
     // the last power-down window has no en edge to close it
