@@ -6,6 +6,7 @@ Wake sequencer in d_cosim and as standard-cell transistors
 .param period = 31.25n
 .param edge   = 0.33n
 .param ten    = 20n
+.param tband  = 10n
 .param tok    = 80n
 .param toff   = 1100n
 
@@ -20,12 +21,17 @@ Vclk clk_s 0 pulse(0 {vdd} 7n {edge} {edge} {period/2 - edge} {period})
 Rclk clk_s clk 100
 Ven  en_s  0 pwl(0 0 {ten} 0 {ten + edge} {vdd} {toff} {vdd} {toff + edge} 0)
 Ren  en_s  en 100
+
+* band changed in power-down, before the band stages have seen a clock edge
+Vbd  band_s 0 pwl(0 0 {tband} 0 {tband + edge} {vdd})
+Rbd  band_s band 100
 Vok  ok_s  0 pwl(0 0 {tok} 0 {tok + 2n} {vdd} {toff} {vdd} {toff + 2n} 0)
 Rok  ok_s  bias_ok 1k
 
 XW1  clk     vss cparasitic c=5f
 XW2  en      vss cparasitic c=5f
-XW3  bias_ok vss cparasitic c=5f
+XW3  band    vss cparasitic c=5f
+XW4  bias_ok vss cparasitic c=5f
 
 * ----------------------------------------------------------------------------
 * Gate-level netlist in Icarus
@@ -38,16 +44,16 @@ XW3  bias_ok vss cparasitic c=5f
 .model sequencer d_cosim simulation="ivlng"
 + sim_args=["$ROOT/build/logic/wake_sequencer.vvp"]
 
-Ain  [clk en bias_ok] [d_clk d_en d_ok] to_logic
-Aseq [d_clk d_en d_ok] [d_ready] sequencer
+Ain  [clk en band bias_ok] [d_clk d_en d_band d_ok] to_logic
+Aseq [d_clk d_en d_band d_ok] [d_ready] sequencer
 Aout [d_ready] [ready_d] to_volts
-XW4  ready_d vss cparasitic c=10f
+XW5  ready_d vss cparasitic c=10f
 
 * ----------------------------------------------------------------------------
 * Standard-cell transistors
 * ----------------------------------------------------------------------------
-Xseq clk en bias_ok ready_t vdd vss wake_sequencer
-XW5  ready_t vss cparasitic c=10f
+Xseq clk en band bias_ok ready_t vdd vss wake_sequencer
+XW6  ready_t vss cparasitic c=10f
 
 .control
 set num_threads=1

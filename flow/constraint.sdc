@@ -33,13 +33,18 @@ set_output_delay -min 0.0 -clock clk [get_ports ready]
 # ----------------------------------------------------------------------------
 # Asynchronous inputs
 # ----------------------------------------------------------------------------
-# en and bias_ok have no clock. They only clear the registers, and the
-# release is retimed by the two release stages, so an edge that lands near
-# a clock edge moves ready by one period at most. en also opens the clock
-# gate, and a clock edge cut short there falls while the clear is asserted.
-# The zero input delay only anchors the bound. The max delay of a tenth of
-# the period keeps the clear and the gate prompt, and hold and removal are
-# not checked.
-set_input_delay 0.0 -clock clk [get_ports {en bias_ok}]
-set_max_delay [expr {0.1 * $clk_period}] -ignore_clock_latency -from [get_ports {en bias_ok}]
-set_false_path -hold -from [get_ports {en bias_ok}]
+# en, band and bias_ok have no clock. en and bias_ok only clear the
+# registers, and the release is retimed by the two release stages, so an
+# edge that lands near a clock edge moves ready by one period at most. en
+# also opens the clock gate, and a clock edge cut short there falls while
+# the clear is asserted. band enters the clear too, is sampled by two stages
+# of its own and gates ready directly. The zero input delay only anchors the
+# bound. The max delay of a tenth of the period keeps the clear, the gate
+# and the band stages prompt, and hold and removal are not checked.
+set_input_delay 0.0 -clock clk [get_ports {en band bias_ok}]
+set_max_delay [expr {0.1 * $clk_period}] -ignore_clock_latency -from [get_ports {en band bias_ok}]
+set_false_path -hold -from [get_ports {en band bias_ok}]
+
+# A max delay to an output port also takes the output delay, so the bound
+# from band to ready adds it back to leave the same tenth of a period.
+set_max_delay [expr {0.3 * $clk_period}] -ignore_clock_latency -from [get_ports band] -to [get_ports ready]
