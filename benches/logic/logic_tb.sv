@@ -12,7 +12,8 @@ module logic_tb;
   // so ready rises on the 27th rising clock edge after the release.
   localparam int READY_EDGE = COUNTED + 3;
 
-  // A band change reaches the clear's release through the two band stages.
+  // The clear that a band change holds is released on the second edge
+  // after it, once both band stages have taken the new level.
   localparam int BAND_EDGE = READY_EDGE + 2;
 
   // ----------------------------------------------------------------------------
