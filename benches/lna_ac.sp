@@ -26,17 +26,21 @@ XMP3 ibias2 pref vddb vddb sg13_lv_pmos w=40u l=1u ng=4
 .param pchg_on = 0
 Vpchg pchg 0 {pchg_on * vdd}
 
+* band select, low for 2.4 GHz until the telemetry-band case
+.param band_on = 0
+Vband band 0 {band_on * vdd}
+
 * ----------------------------------------------------------------------------
 * S-parameter copy
 * ----------------------------------------------------------------------------
-Xsp rf_in lna_out ibias pchg vdd 0 lna
+Xsp rf_in lna_out ibias pchg band vdd 0 lna
 V1 rf_in   0 dc 0 ac 1 portnum 1 z0 50
 V2 lna_out 0 dc 0 ac 1 portnum 2 z0 50
 
 * ----------------------------------------------------------------------------
 * Noise copy, noiseless 50 ohm source and load
 * ----------------------------------------------------------------------------
-Xnf nf_in nf_out ibias2 pchg vdd2 0 lna
+Xnf nf_in nf_out ibias2 pchg band vdd2 0 lna
 Vsrc  nf_src 0 dc 0 ac 1
 Rsrc  nf_src nf_in  50 noisy=0
 Rload nf_out 0      50 noisy=0
@@ -88,5 +92,31 @@ reset
 sp lin 1 2.43e9 2.43e9
 let s21_pchg_2430_db = db(s_2_1)
 print s21_pchg_2430_db
+
+* telemetry band, band high
+alterparam pchg_on = 0
+alterparam band_on = 1
+reset
+sp lin 15 1.34e9 1.48e9
+let s11 = db(s_1_1)
+let s21 = db(s_2_1)
+let s22 = db(s_2_2)
+meas sp s21_1340_db_low find s21 at=1.34e9
+meas sp s21_1410_db_low find s21 at=1.41e9
+meas sp s21_1480_db_low find s21 at=1.48e9
+meas sp s11_1340_db_low find s11 at=1.34e9
+meas sp s11_1410_db_low find s11 at=1.41e9
+meas sp s11_1480_db_low find s11 at=1.48e9
+meas sp s22_1410_db_low find s22 at=1.41e9
+let s11_worst_db_low = vecmax(s11)
+print s11_worst_db_low
+
+noise v(nf_out) vsrc lin 3 1.34e9 1.48e9
+setplot previous
+let nf = 10 * log10(1 + inoise_spectrum^2 / (4 * 1.380649e-23 * 290 * 50))
+let nf_1340_db_low = nf[0]
+let nf_1410_db_low = nf[1]
+let nf_1480_db_low = nf[2]
+print nf_1340_db_low nf_1410_db_low nf_1480_db_low
 .endc
 .end

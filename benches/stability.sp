@@ -18,7 +18,7 @@ Cok   bias_ok 0 5f
 * ----------------------------------------------------------------------------
 * Device and ports
 * ----------------------------------------------------------------------------
-Xdut rf_in lna_out ibias pchg vdd 0 lna
+Xdut rf_in lna_out ibias pchg 0 vdd 0 lna
 V1 rf_in   0 dc 0 ac 1 portnum 1 z0 50
 V2 lna_out 0 dc 0 ac 1 portnum 2 z0 50
 

@@ -29,7 +29,7 @@ Vmeas ibias_m ibias 0
 
 * The load is the LNA itself, because its cascode gates and replica stack
 * hold ibias near 0.8 V, where the output mirror has the least headroom.
-Xlna  rf_in lna_out ibias pchg vdd vss lna
+Xlna  rf_in lna_out ibias pchg vss vdd vss lna
 Rsrc  rf_in vss 50
 Rload lna_out vss 50
 XWO2  bias_ok vss cparasitic c=5f

@@ -23,7 +23,7 @@ Ren   vdd  en 200
 * Reference and its load
 * ----------------------------------------------------------------------------
 Xdut  en ibias pchg bias_ok vdd vss bias_ref
-Xlna  rf_in lna_out ibias pchg vdd vss lna
+Xlna  rf_in lna_out ibias pchg vss vdd vss lna
 Rsrc  rf_in vss 50
 Rload lna_out vss 50
 XWO2  bias_ok vss cparasitic c=5f

@@ -1,12 +1,13 @@
 * ----------------------------------------------------------------------------
-* lna.spice   Cascode LNA with its matching coils
+* lna.spice   Cascode LNA with its matching coils and band elements
 * ----------------------------------------------------------------------------
-.subckt lna rf_in lna_out ibias pchg vdd vss
+.subckt lna rf_in lna_out ibias pchg band vdd vss
 Xcore gin src drain lna_out ibias pchg vdd vss lna_core
+Xband gin src drain lna_out band vdd vss       lna_band
 
 * coils
-Xlg rf_in   gin   coil l=9.5n
+Xlg rf_in   gin   coil l=9.0n
 Xls src     vss   coil l=0.96n
-Xld vdd     drain coil l=6.4n
-Xlo lna_out vss   coil l=9.3n
+Xld vdd     drain coil l=6.15n
+Xlo lna_out vss   coil l=10.1n
 .ends lna

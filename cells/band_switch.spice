@@ -1,0 +1,44 @@
+* ----------------------------------------------------------------------------
+* band_switch.spice   Resonator selection at the 50 ohm interfaces
+* ----------------------------------------------------------------------------
+.subckt band_switch lna_out high_in high_out low_in low_out rf_out band vdd vss
+
+* ----------------------------------------------------------------------------
+* Band buffer
+* ----------------------------------------------------------------------------
+* sel_high is asserted while band is low, sel_low while band is high.
+XMI1 sel_high band     vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMI2 sel_high band     vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMI3 sel_low  sel_high vss vss sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMI4 sel_low  sel_high vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* ----------------------------------------------------------------------------
+* Series switches
+* ----------------------------------------------------------------------------
+* Every gate is fed through 10 kohm, so it follows its channel at RF and
+* the gate capacitance does not load the 50 ohm path.
+XSH1 lna_out  gate_h1 high_in vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u   $ 3 ohm
+XSH2 high_out gate_h2 rf_out  vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u
+XSL1 lna_out  gate_l1 low_in  vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u
+XSL2 low_out  gate_l2 rf_out  vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u
+XRH1 sel_high gate_h1 vss rppd w=0.5u l=19.3u b=0
+XRH2 sel_high gate_h2 vss rppd w=0.5u l=19.3u b=0
+XRL1 sel_low  gate_l1 vss rppd w=0.5u l=19.3u b=0
+XRL2 sel_low  gate_l2 vss rppd w=0.5u l=19.3u b=0
+
+* ----------------------------------------------------------------------------
+* Shunt switches on the unused resonator
+* ----------------------------------------------------------------------------
+XPH1 high_in  sel_low  vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=3.8p pd=22u ps=22u
+XPH2 high_out sel_low  vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=3.8p pd=22u ps=22u
+XPL1 low_in   sel_high vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=3.8p pd=22u ps=22u
+XPL2 low_out  sel_high vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=3.8p pd=22u ps=22u
+
+* ----------------------------------------------------------------------------
+* Bleeds
+* ----------------------------------------------------------------------------
+* The resonators' output taps and rf_out have no DC path of their own.
+XBH  high_out vss vss rppd w=0.5u l=38.6u b=0   $ 20 kohm
+XBL  low_out  vss vss rppd w=0.5u l=38.6u b=0
+XBO  rf_out   vss vss rppd w=0.5u l=38.6u b=0
+.ends band_switch
