@@ -15,23 +15,23 @@ XMI4 band_on  bandb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u
 * Input match
 * ----------------------------------------------------------------------------
 * Gate-source capacitance outside the DC block brings the gate loop to 1.41 GHz.
-XCX  gin      gs_plate cap_cmim w=22u l=22u
-XMX  gs_plate gate_x   src vss sg13_lv_nmos w=70u l=0.13u ng=7 ad=13.3p as=13.3p pd=75.6u ps=75.6u
+XCX  gin      gs_plate cap_cmim w=22u l=22u   $ 0.73 pF
+XMX  gs_plate gate_x   src vss sg13_lv_nmos w=70u l=0.13u ng=7 ad=13.3p as=13.3p pd=75.6u ps=75.6u   $ 9 ohm, 12 fF off
 XRX  band_on  gate_x   vss rppd w=0.5u l=19.3u b=0
-XBX  gs_plate vss      vss rppd w=0.5u l=38.6u b=0
+XBX  gs_plate vss      vss rppd w=0.5u l=38.6u b=0   $ 20 kohm, holds the plate while off
 
 * ----------------------------------------------------------------------------
 * Drain tank
 * ----------------------------------------------------------------------------
-XCD  drain    tank_plate cap_cmim w=21.8u l=21.8u
-XMD  tank_plate gate_d vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=9.5p pd=54u ps=54u
+XCD  drain    tank_plate cap_cmim w=21.8u l=21.8u   $ 0.72 pF, with XCM the 1.3 pF the tank needs
+XMD  tank_plate gate_d vss vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=9.5p pd=54u ps=54u   $ 13 ohm, small against the tank's loss
 XRD  band_on  gate_d   vss rppd w=0.5u l=19.3u b=0
 XBD  tank_plate vss    vss rppd w=0.5u l=38.6u b=0
 
 * ----------------------------------------------------------------------------
 * Output match
 * ----------------------------------------------------------------------------
-XCM  drain    out_plate cap_cmim w=20.7u l=20.7u
+XCM  drain    out_plate cap_cmim w=20.7u l=20.7u   $ 0.65 pF beside the 0.46 pF series capacitor
 XMM  out_plate gate_m  lna_out vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=9.5p pd=54u ps=54u
 XRM  band_on  gate_m   vss rppd w=0.5u l=19.3u b=0
 XBM  out_plate vss     vss rppd w=0.5u l=38.6u b=0
