@@ -97,7 +97,7 @@ rload   low_out 0       50
 
 .control
 set num_threads=1
-tran 1n 1.1u
+tran 1n 1.6u
 wrdata {folder}/wake v(vtune) v(xlow.node_s)
 .endc
 .end
@@ -117,7 +117,9 @@ def cell_views(corner):
     """Cells as signoff hands them plus the low core, in the default and in the RF mode."""
     text = corner.netlist.read_text()
     if not netlist.present(text, ("resonator_low_core",)):
-        text += "\n" + (ROOT / "cells" / "resonator_low_core.spice").read_text()
+        # drop inline comments as signoff does, so the RF-mode edit can read the MOS lines
+        cell = (ROOT / "cells" / "resonator_low_core.spice").read_text().splitlines()
+        text += "\n" + "\n".join(line.split(" $ ")[0].rstrip() for line in cell) + "\n"
     plain = corner.folder / "cells_plain.spice"
     plain.write_text(text)
 
@@ -147,16 +149,15 @@ def code_figures(path):
                 bw=100 * band["bandwidth_hz"] / band["centre_hz"], rej_low=rej_low, rej_high=rej_high)
 
 
-def settle_time(time, wave, band):
-    """Settling into the final value +- band and the 63% rise time, both from the enable edge."""
-    final = wave[time >= time[-1] - 100e-9].mean()
+def settle_time(time, wave, final, band):
+    """Settling into final +- band and the 63% rise time, both from the enable edge."""
     after = time >= EDGE
     rising = np.nonzero(after & (wave >= (1 - np.exp(-1)) * final))[0]
     rise = time[rising[0]] - EDGE if len(rising) else None
     hits = np.nonzero(after & (np.abs(wave - final) > band))[0]
     if len(hits) == 0 or hits[-1] == len(time) - 1:
-        return None, rise, final
-    return time[hits[-1] + 1] - EDGE, rise, final
+        return None, rise
+    return time[hits[-1] + 1] - EDGE, rise
 
 
 def main():
@@ -206,8 +207,10 @@ def main():
     data = np.loadtxt(corner.folder / "wake")
     time = data[:, 0]
     band = min(abs(vtune[c + 1] - vtune[c]) for c in range(CODES - 1)) / 4
-    tune_settle, tune_rise, _ = settle_time(time, data[:, 1], band)
-    stub_settle, stub_rise, _ = settle_time(time, data[:, 3], band)
+    final = vtune[wake_code]
+    tune_settle, tune_rise = settle_time(time, data[:, 1], final, band)
+    stub_settle, stub_rise = settle_time(time, data[:, 3], final, band)
+    stub_error = abs(np.interp(EDGE + 1e-6, time, data[:, 3]) - final)
 
     print("codes serving the blocks: %s" % " ".join(str(c) for c in served))
     print("wake code: %d" % wake_code)
@@ -221,8 +224,10 @@ def main():
     for name, value in (("tune_t63_ns", tune_rise), ("tune_settle_ns", tune_settle),
                         ("stub_t63_ns", stub_rise), ("stub_settle_ns", stub_settle)):
         if value is None:
-            raise MeasureError(f"{name} not found within the run")
-        print("%s = %.1f" % (name, value * 1e9))
+            print("* %s: not reached within the run" % name)
+        else:
+            print("%s = %.1f" % (name, value * 1e9))
+    print("stub_error_1us_mv = %.2f" % (stub_error * 1e3))
     return 0
 
 

@@ -1,19 +1,31 @@
 * ----------------------------------------------------------------------------
-* resonator_low_core.spice   MOSCAP banks, taps and bypasses of the telemetry-band resonator
+* resonator_low_core.spice   MOSCAP banks, taps and bypasses, telemetry band
 * ----------------------------------------------------------------------------
 .subckt resonator_low_core res_in rf_out node_a node_b node_s vtune vlev1 vlev2 vlev3 vlev4 vlev5 vss
 
 * taps and cross-coupling
-XCTA    res_in  node_a  cap_cmim w=20u l=20u
+* The taps are 2.85 times the 2.4 GHz taps in area, not the 2.26 times that
+* keeps the external Q, and the stub is stronger to match. A band of about
+* 10%, as at 2.4 GHz, lost 7.3 to 8.6 dB at 1.40 GHz with these coils, and
+* 16% loses 4.5 dB. The 300 MHz offsets are 21% of the centre here, so the
+* wider band still rejects 15 dB or more at tt.
+XCTA    res_in  node_a  cap_cmim w=20u l=20u   $ 0.60 pF, external Q for a 17% band
 XCTB    rf_out  node_b  cap_cmim w=20u l=20u
-XCX     res_in  rf_out  cap_cmim w=12u l=12u
+XCX     res_in  rf_out  cap_cmim w=12u l=12u   $ 218 fF, zeros near 1.13 and 1.75 GHz at code 16
 
 * node capacitors
-XCNA    node_a  vss     cap_cmim w=4.47u l=4.47u
+* XCNA and XCNB are the re-centring reserve. Shrink both by the capacitance
+* that extraction adds to node_a and node_b.
+XCNA    node_a  vss     cap_cmim w=4.47u l=4.47u   $ 31 fF, centres the span on the blocks at tt
 XCNB    node_b  vss     cap_cmim w=4.47u l=4.47u
 
 * MOSCAP sub-banks
-XMA1a   vlev1   node_a  vlev1   vss  sg13_lv_nmos w=23.2u l=0.25u ng=5 ad=5.104p as=5.104p pd=30.96u ps=30.96u
+* Each level has three copies of the 2.4 GHz sub-bank device, so the bank is
+* three times as large on the same DAC levels and keeps the same C-V shape. A
+* copy keeps five fingers, because the RF mode's gate resistance is 40 ohm an
+* instance: one 15-finger device would have a Q of 13 at 1.41 GHz, a 5-finger
+* copy has 34.
+XMA1a   vlev1   node_a  vlev1   vss  sg13_lv_nmos w=23.2u l=0.25u ng=5 ad=5.104p as=5.104p pd=30.96u ps=30.96u   $ 2.4 GHz sizes, l=0.25u for the channel loss
 XMA1b   vlev1   node_a  vlev1   vss  sg13_lv_nmos w=23.2u l=0.25u ng=5 ad=5.104p as=5.104p pd=30.96u ps=30.96u
 XMA1c   vlev1   node_a  vlev1   vss  sg13_lv_nmos w=23.2u l=0.25u ng=5 ad=5.104p as=5.104p pd=30.96u ps=30.96u
 XMA2a   vlev2   node_a  vlev2   vss  sg13_lv_nmos w=13.9u l=0.25u ng=5 ad=3.058p as=3.058p pd=18.87u ps=18.87u
@@ -44,8 +56,9 @@ XMB4c   vlev4   node_b  vlev4   vss  sg13_lv_nmos w=14.45u l=0.25u ng=5 ad=3.179
 XMB5a   vlev5   node_b  vlev5   vss  sg13_lv_nmos w=24.45u l=0.25u ng=5 ad=5.379p as=5.379p pd=32.59u ps=32.59u
 XMB5b   vlev5   node_b  vlev5   vss  sg13_lv_nmos w=24.45u l=0.25u ng=5 ad=5.379p as=5.379p pd=32.59u ps=32.59u
 XMB5c   vlev5   node_b  vlev5   vss  sg13_lv_nmos w=24.45u l=0.25u ng=5 ad=5.379p as=5.379p pd=32.59u ps=32.59u
+
 * level bypass
-XCLA1   vlev1   vss     cap_cmim w=31.5u l=31.5u
+XCLA1   vlev1   vss     cap_cmim w=31.5u l=31.5u   $ 1.5 pF, 0.5 dB less loss than 0.5 pF in the even mode
 XCLA2   vlev2   vss     cap_cmim w=31.5u l=31.5u
 XCLA3   vlev3   vss     cap_cmim w=31.5u l=31.5u
 XCLA4   vlev4   vss     cap_cmim w=31.5u l=31.5u
@@ -56,12 +69,17 @@ XCLB3   vlev3   vss     cap_cmim w=31.5u l=31.5u
 XCLB4   vlev4   vss     cap_cmim w=31.5u l=31.5u
 XCLB5   vlev5   vss     cap_cmim w=31.5u l=31.5u
 
-* stub bypass and tune feed
-XCS1    node_s  vss     cap_cmim w=51.5u l=51.5u
+* stub bypass and stub feed
+* The 8 pF bypass series-resonates with the 3.6 nH stub coil at 0.94 GHz,
+* well below the span, and leaves 2.0 nH of stub at 1.41 GHz. A larger bypass
+* would slow the tune net, which the DAC already charges slowly near mid-rail
+* at the slow corners. node_s gets a feed resistor of its own, so the tune
+* net sees the bypass, the taps and the MOSCAP gates only through 15 kohm.
+XCS1    node_s  vss     cap_cmim w=51.5u l=51.5u   $ 4 pF each
 XCS2    node_s  vss     cap_cmim w=51.5u l=51.5u
-XRF     vtune   node_s  vss  rppd w=0.5u l=28.6u b=0
+XRF     vtune   node_s  vss  rppd w=0.5u l=28.6u b=0   $ 14.7 kohm, tune t63 within 80 ns at ss_cold
 
 * input bleed
-XRB     res_in  vss     vss  rppd w=0.5u l=19u b=0
+XRB     res_in  vss     vss  rppd w=0.5u l=19u b=0   $ 10 kohm, DC path for res_in, 0.02 dB
 
 .ends resonator_low_core
