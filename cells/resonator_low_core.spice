@@ -72,12 +72,10 @@ XCLB5   vlev5   vss     cap_cmim w=31.5u l=31.5u
 * stub bypass and stub feed
 * The 8 pF bypass series-resonates with the 3.6 nH stub coil at 0.94 GHz,
 * well below the span, and leaves 2.0 nH of stub at 1.41 GHz. A larger bypass
-* would slow the tune net, which the DAC already charges slowly near mid-rail
-* at the slow corners. node_s gets a feed resistor of its own, so the tune
-* net sees the bypass, the taps and the MOSCAP gates only through 15 kohm.
+* would slow the tune net, which both banks share.
 XCS1    node_s  vss     cap_cmim w=51.5u l=51.5u   $ 4 pF each
 XCS2    node_s  vss     cap_cmim w=51.5u l=51.5u
-XRF     vtune   node_s  vss  rppd w=0.5u l=28.6u b=0   $ 14.7 kohm, tune t63 within 80 ns at ss_cold
+XRF     vtune   node_s  vss  rppd w=0.5u l=1.9u b=0   $ about 1 kohm, node_s within 90 ns of vtune at the slow corners
 
 * input bleed
 XRB     res_in  vss     vss  rppd w=0.5u l=19u b=0   $ 10 kohm, DC path for res_in, 0.02 dB

@@ -76,132 +76,133 @@ XR47    s46     s47     vss  rppd w=3u l=0.7u b=0
 XR48    s47     top     vss  rppd w=3u l=0.7u b=0
 
 * switch tree
-* Both devices of a gate are weak near mid-rail at ss_cold, so the gates are
-* wide enough to keep the tune net time constant under 80 ns.
-XMN0_0L s12     tune0_b t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u   $ pmos carries the band codes at ss_cold
-XMP0_0L s12     tune0   t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_0H s14     tune0   t0_0    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_0H s14     tune0_b t0_0    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_1L s15     tune0_b t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_1L s15     tune0   t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_1H s16     tune0   t0_1    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_1H s16     tune0_b t0_1    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_2L s17     tune0_b t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_2L s17     tune0   t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_2H vlev4   tune0   t0_2    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_2H vlev4   tune0_b t0_2    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_3L s19     tune0_b t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_3L s19     tune0   t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_3H s20     tune0   t0_3    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_3H s20     tune0_b t0_3    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_4L s21     tune0_b t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_4L s21     tune0   t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_4H s22     tune0   t0_4    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_4H s22     tune0_b t0_4    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_5L vlev5   tune0_b t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_5L vlev5   tune0   t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_5H s24     tune0   t0_5    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_5H s24     tune0_b t0_5    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_6L s25     tune0_b t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_6L s25     tune0   t0_6    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_6H s26     tune0   t0_6    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_6H s26     tune0_b t0_6    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_7L s27     tune0_b t0_7    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_7L s27     tune0   t0_7    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_7H s28     tune0   t0_7    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_7H s28     tune0_b t0_7    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_8L s29     tune0_b t0_8    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_8L s29     tune0   t0_8    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_8H s30     tune0   t0_8    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_8H s30     tune0_b t0_8    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_9L s31     tune0_b t0_9    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_9L s31     tune0   t0_9    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_9H s32     tune0   t0_9    vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_9H s32     tune0_b t0_9    vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_10L s33     tune0_b t0_10   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_10L s33     tune0   t0_10   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_10H s34     tune0   t0_10   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_10H s34     tune0_b t0_10   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_11L s35     tune0_b t0_11   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_11L s35     tune0   t0_11   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_11H s36     tune0   t0_11   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_11H s36     tune0_b t0_11   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_12L s37     tune0_b t0_12   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_12L s37     tune0   t0_12   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_12H s38     tune0   t0_12   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_12H s38     tune0_b t0_12   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_13L s39     tune0_b t0_13   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_13L s39     tune0   t0_13   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_13H s40     tune0   t0_13   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_13H s40     tune0_b t0_13   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_14L s41     tune0_b t0_14   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_14L s41     tune0   t0_14   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_14H s42     tune0   t0_14   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_14H s42     tune0_b t0_14   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_15L s43     tune0_b t0_15   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_15L s43     tune0   t0_15   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN0_15H s44     tune0   t0_15   vss  sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.7u ps=12.7u
-XMP0_15H s44     tune0_b t0_15   vdd  sg13_lv_pmos w=24u l=0.13u ng=6 ad=5.16p as=5.16p pd=30.6u ps=30.6u
-XMN1_0L t0_0    tune1_b t1_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_0L t0_0    tune1   t1_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_0H t0_1    tune1   t1_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_0H t0_1    tune1_b t1_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_1L t0_2    tune1_b t1_1    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_1L t0_2    tune1   t1_1    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_1H t0_3    tune1   t1_1    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_1H t0_3    tune1_b t1_1    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_2L t0_4    tune1_b t1_2    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_2L t0_4    tune1   t1_2    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_2H t0_5    tune1   t1_2    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_2H t0_5    tune1_b t1_2    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_3L t0_6    tune1_b t1_3    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_3L t0_6    tune1   t1_3    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_3H t0_7    tune1   t1_3    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_3H t0_7    tune1_b t1_3    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_4L t0_8    tune1_b t1_4    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_4L t0_8    tune1   t1_4    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_4H t0_9    tune1   t1_4    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_4H t0_9    tune1_b t1_4    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_5L t0_10   tune1_b t1_5    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_5L t0_10   tune1   t1_5    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_5H t0_11   tune1   t1_5    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_5H t0_11   tune1_b t1_5    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_6L t0_12   tune1_b t1_6    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_6L t0_12   tune1   t1_6    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_6H t0_13   tune1   t1_6    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_6H t0_13   tune1_b t1_6    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_7L t0_14   tune1_b t1_7    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_7L t0_14   tune1   t1_7    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN1_7H t0_15   tune1   t1_7    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP1_7H t0_15   tune1_b t1_7    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_0L t1_0    tune2_b t2_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_0L t1_0    tune2   t2_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_0H t1_1    tune2   t2_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_0H t1_1    tune2_b t2_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_1L t1_2    tune2_b t2_1    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_1L t1_2    tune2   t2_1    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_1H t1_3    tune2   t2_1    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_1H t1_3    tune2_b t2_1    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_2L t1_4    tune2_b t2_2    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_2L t1_4    tune2   t2_2    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_2H t1_5    tune2   t2_2    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_2H t1_5    tune2_b t2_2    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_3L t1_6    tune2_b t2_3    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_3L t1_6    tune2   t2_3    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN2_3H t1_7    tune2   t2_3    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP2_3H t1_7    tune2_b t2_3    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN3_0L t2_0    tune3_b t3_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP3_0L t2_0    tune3   t3_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN3_0H t2_1    tune3   t3_0    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP3_0H t2_1    tune3_b t3_0    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN3_1L t2_2    tune3_b t3_1    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP3_1L t2_2    tune3   t3_1    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN3_1H t2_3    tune3   t3_1    vss  sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72p as=2.72p pd=16.7u ps=16.7u
-XMP3_1H t2_3    tune3_b t3_1    vdd  sg13_lv_pmos w=32u l=0.13u ng=8 ad=6.68p as=6.68p pd=39.3u ps=39.3u
-XMN4_0L t3_0    tune4_b vtune   vss  sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u   $ widest, charges the whole tune net
-XMP4_0L t3_0    tune4   vtune   vdd  sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.72p as=9.72p pd=56.9u ps=56.9u
-XMN4_0H t3_1    tune4   vtune   vss  sg13_lv_nmos w=12u l=0.13u ng=1 ad=4.08p as=4.08p pd=24.7u ps=24.7u
-XMP4_0H t3_1    tune4_b vtune   vdd  sg13_lv_pmos w=48u l=0.13u ng=12 ad=9.72p as=9.72p pd=56.9u ps=56.9u
+* Both devices of a gate are weak near mid-rail at ss_cold. The gates are
+* three times the width that served one resonator bank, so the tune net's
+* time constant stays under 80 ns with both banks on it.
+XMN0_0L s12     tune0_b t0_0    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u   $ pmos carries the band codes at ss_cold
+XMP0_0L s12     tune0   t0_0    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_0H s14     tune0   t0_0    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_0H s14     tune0_b t0_0    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_1L s15     tune0_b t0_1    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_1L s15     tune0   t0_1    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_1H s16     tune0   t0_1    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_1H s16     tune0_b t0_1    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_2L s17     tune0_b t0_2    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_2L s17     tune0   t0_2    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_2H vlev4   tune0   t0_2    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_2H vlev4   tune0_b t0_2    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_3L s19     tune0_b t0_3    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_3L s19     tune0   t0_3    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_3H s20     tune0   t0_3    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_3H s20     tune0_b t0_3    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_4L s21     tune0_b t0_4    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_4L s21     tune0   t0_4    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_4H s22     tune0   t0_4    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_4H s22     tune0_b t0_4    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_5L vlev5   tune0_b t0_5    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_5L vlev5   tune0   t0_5    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_5H s24     tune0   t0_5    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_5H s24     tune0_b t0_5    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_6L s25     tune0_b t0_6    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_6L s25     tune0   t0_6    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_6H s26     tune0   t0_6    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_6H s26     tune0_b t0_6    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_7L s27     tune0_b t0_7    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_7L s27     tune0   t0_7    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_7H s28     tune0   t0_7    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_7H s28     tune0_b t0_7    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_8L s29     tune0_b t0_8    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_8L s29     tune0   t0_8    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_8H s30     tune0   t0_8    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_8H s30     tune0_b t0_8    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_9L s31     tune0_b t0_9    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_9L s31     tune0   t0_9    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_9H s32     tune0   t0_9    vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_9H s32     tune0_b t0_9    vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_10L s33     tune0_b t0_10   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_10L s33     tune0   t0_10   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_10H s34     tune0   t0_10   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_10H s34     tune0_b t0_10   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_11L s35     tune0_b t0_11   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_11L s35     tune0   t0_11   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_11H s36     tune0   t0_11   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_11H s36     tune0_b t0_11   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_12L s37     tune0_b t0_12   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_12L s37     tune0   t0_12   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_12H s38     tune0   t0_12   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_12H s38     tune0_b t0_12   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_13L s39     tune0_b t0_13   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_13L s39     tune0   t0_13   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_13H s40     tune0   t0_13   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_13H s40     tune0_b t0_13   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_14L s41     tune0_b t0_14   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_14L s41     tune0   t0_14   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_14H s42     tune0   t0_14   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_14H s42     tune0_b t0_14   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_15L s43     tune0_b t0_15   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_15L s43     tune0   t0_15   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN0_15H s44     tune0   t0_15   vss  sg13_lv_nmos w=18u l=0.13u ng=3 ad=6.12p as=6.12p pd=38.1u ps=38.1u
+XMP0_15H s44     tune0_b t0_15   vdd  sg13_lv_pmos w=72u l=0.13u ng=18 ad=15.48p as=15.48p pd=91.8u ps=91.8u
+XMN1_0L t0_0    tune1_b t1_0    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_0L t0_0    tune1   t1_0    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_0H t0_1    tune1   t1_0    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_0H t0_1    tune1_b t1_0    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_1L t0_2    tune1_b t1_1    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_1L t0_2    tune1   t1_1    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_1H t0_3    tune1   t1_1    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_1H t0_3    tune1_b t1_1    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_2L t0_4    tune1_b t1_2    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_2L t0_4    tune1   t1_2    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_2H t0_5    tune1   t1_2    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_2H t0_5    tune1_b t1_2    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_3L t0_6    tune1_b t1_3    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_3L t0_6    tune1   t1_3    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_3H t0_7    tune1   t1_3    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_3H t0_7    tune1_b t1_3    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_4L t0_8    tune1_b t1_4    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_4L t0_8    tune1   t1_4    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_4H t0_9    tune1   t1_4    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_4H t0_9    tune1_b t1_4    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_5L t0_10   tune1_b t1_5    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_5L t0_10   tune1   t1_5    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_5H t0_11   tune1   t1_5    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_5H t0_11   tune1_b t1_5    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_6L t0_12   tune1_b t1_6    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_6L t0_12   tune1   t1_6    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_6H t0_13   tune1   t1_6    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_6H t0_13   tune1_b t1_6    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_7L t0_14   tune1_b t1_7    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_7L t0_14   tune1   t1_7    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN1_7H t0_15   tune1   t1_7    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP1_7H t0_15   tune1_b t1_7    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_0L t1_0    tune2_b t2_0    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_0L t1_0    tune2   t2_0    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_0H t1_1    tune2   t2_0    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_0H t1_1    tune2_b t2_0    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_1L t1_2    tune2_b t2_1    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_1L t1_2    tune2   t2_1    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_1H t1_3    tune2   t2_1    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_1H t1_3    tune2_b t2_1    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_2L t1_4    tune2_b t2_2    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_2L t1_4    tune2   t2_2    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_2H t1_5    tune2   t2_2    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_2H t1_5    tune2_b t2_2    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_3L t1_6    tune2_b t2_3    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_3L t1_6    tune2   t2_3    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN2_3H t1_7    tune2   t2_3    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP2_3H t1_7    tune2_b t2_3    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN3_0L t2_0    tune3_b t3_0    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP3_0L t2_0    tune3   t3_0    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN3_0H t2_1    tune3   t3_0    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP3_0H t2_1    tune3_b t3_0    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN3_1L t2_2    tune3_b t3_1    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP3_1L t2_2    tune3   t3_1    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN3_1H t2_3    tune3   t3_1    vss  sg13_lv_nmos w=24u l=0.13u ng=3 ad=8.16p as=8.16p pd=50.1u ps=50.1u
+XMP3_1H t2_3    tune3_b t3_1    vdd  sg13_lv_pmos w=96u l=0.13u ng=24 ad=20.04p as=20.04p pd=117.9u ps=117.9u
+XMN4_0L t3_0    tune4_b vtune   vss  sg13_lv_nmos w=36u l=0.13u ng=3 ad=12.24p as=12.24p pd=74.1u ps=74.1u   $ widest, charges the whole tune net
+XMP4_0L t3_0    tune4   vtune   vdd  sg13_lv_pmos w=144u l=0.13u ng=36 ad=29.16p as=29.16p pd=170.7u ps=170.7u
+XMN4_0H t3_1    tune4   vtune   vss  sg13_lv_nmos w=36u l=0.13u ng=3 ad=12.24p as=12.24p pd=74.1u ps=74.1u
+XMP4_0H t3_1    tune4_b vtune   vdd  sg13_lv_pmos w=144u l=0.13u ng=36 ad=29.16p as=29.16p pd=170.7u ps=170.7u
 
 * power-down pulls
 XMD_vtune vtune   en_b    vss     vss  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u   $ holds a dead node, no speed needed
