@@ -183,6 +183,51 @@ def resonator_run(corner, biases, levels, middle):
     return swept, dict(zip(once, (column(plot) for plot in plots[2 * len(biases):])))
 
 
+SWITCH_PORTS = ("lna_out", "high_in", "high_out", "rf_out")
+
+
+def switch_run(corner):
+    """Admittance columns of the band switches with the band pin low, each port driven in turn."""
+    sources = "\n".join(f"V{port} s_{port} 0 dc 0 ac 0" for port in SWITCH_PORTS)
+    currents = " ".join(f"i(v{port})" for port in SWITCH_PORTS)
+    lines = []
+    for port in SWITCH_PORTS:
+        lines += [f"alter v{port} acmag = 1", f"ac lin 1 {REFERENCE} {REFERENCE}", f"write switch.raw {currents}",
+                  f"alter v{port} acmag = 0"]
+    deck = (f"* model bench: band switches at {corner.name}\n" + corner.preamble() + sources
+            + f"\nVdd vdd 0 {corner.vdd}\nXsel s_lna_out s_high_in s_high_out s_low_in s_low_out s_rf_out 0 vdd 0 "
+            + "band_switch\n" + control(lines))
+    spice.run(corner.folder, "switch", deck)
+    plots = spice.plots(corner.folder, "switch")
+    if len(plots) != len(SWITCH_PORTS):
+        raise MeasureError(f"expected {len(SWITCH_PORTS)} band switch AC plots, found {len(plots)}")
+    return {driven: {port: -plot[f"i(v{port})"][0] for port in SWITCH_PORTS}
+            for driven, plot in zip(SWITCH_PORTS, plots)}
+
+
+def idle_level_run(corner, levels, middle):
+    """Capacitance that the telemetry-band resonator hangs on each level net in the main band.
+
+    Its ports are held at ground by the band switches' shunts, and its tune
+    feed sits at the middle code's voltage.
+    """
+    names = [f"vlev{level}" for level in range(1, LEVELS + 1)]
+    sources = [f"V{name} l_{name} 0 dc {voltage:.6f} ac 0" for name, voltage in zip(names, levels)]
+    currents = " ".join(f"i(v{name})" for name in names)
+    lines = []
+    for name in names:
+        lines += [f"alter v{name} acmag = 1", f"ac lin 1 {REFERENCE} {REFERENCE}", f"write idle.raw {currents}",
+                  f"alter v{name} acmag = 0"]
+    deck = (f"* model bench: idle telemetry-band resonator at {corner.name}\n" + corner.preamble("resonator_low")
+            + "\n".join(sources) + f"\nVtune l_vtune 0 dc {middle:.6f}\n"
+            + "Xlow 0 0 l_vtune " + " ".join(f"l_{name}" for name in names) + " 0 resonator_low\n" + control(lines))
+    spice.run(corner.folder, "idle", deck)
+    plots = spice.plots(corner.folder, "idle")
+    if len(plots) != LEVELS:
+        raise MeasureError(f"expected {LEVELS} idle resonator AC plots, found {len(plots)}")
+    return [capacitance(-plot[f"i(v{name})"][0]) for name, plot in zip(names, plots)]
+
+
 def passive_run(corner, parts):
     """Admittance of single kit devices, each copied from the netlist with its own geometry."""
     lines = []
@@ -300,6 +345,21 @@ def resonator_parameters(swept, once, biases, levels):
     return p, dict(channel_ff=1e15 * max(law["error"] for law in laws), ground_ff=1e15 * ground_error,
                    node_pct=100 * max(np.max(np.abs(law_a / total_a - 1)), np.max(np.abs(law_b / total_b - 1))),
                    asymmetry_pct=100 * np.max(np.abs(total_b / total_a - 1)))
+
+
+def switch_parameters(columns):
+    """Series resistance and shunt admittances of the two band switches in the main band's path."""
+    p = {}
+    for name, (outer, inner), (outer_side, inner_side) in (
+            ("input", ("lna_out", "high_in"), ("lna", "input")),
+            ("output", ("rf_out", "high_out"), ("load", "output"))):
+        series = -columns[outer][inner]
+        p[f"switch_{name}_resistance"] = float((1 / series).real)
+        for side, port in ((outer_side, outer), (inner_side, inner)):
+            shunt = columns[port][port] - series
+            p[f"switch_{side}_conductance"] = max(float(shunt.real), 0.0)
+            p[f"switch_{side}_capacitance"] = max(capacitance(shunt), 0.0)
+    return p
 
 
 def lna_parameters(corner, netlist, lna, coils):
@@ -486,6 +546,20 @@ def main():
     print(f"* resonator core: C-V law within {quality['channel_ff']:.2f} fF a level, ground term within "
           f"{quality['ground_ff']:.2f} fF, node capacitance within {quality['node_pct']:.2f}%, "
           f"node_a against node_b {quality['asymmetry_pct']:.2f}%")
+
+    # The idle telemetry-band resonator loads the level nets
+    idle = idle_level_run(corner, dac["levels"], float(np.median(dac["vtune"])))
+    for level, value in enumerate(idle, start=1):
+        p[f"level_{level}_capacitance"] += value
+    print("* idle telemetry-band resonator on the level nets: "
+          + ", ".join(f"{1e12 * value:.3f}" for value in idle) + " pF")
+
+    # Band switches
+    found = switch_parameters(switch_run(corner))
+    p.update(found)
+    print(f"* band switches: {found['switch_input_resistance']:.2f} and {found['switch_output_resistance']:.2f} ohm, "
+          f"shunts {1e15 * found['switch_lna_capacitance']:.1f}, {1e15 * found['switch_input_capacitance']:.1f}, "
+          f"{1e15 * found['switch_output_capacitance']:.1f} and {1e15 * found['switch_load_capacitance']:.1f} fF")
 
     # LNA
     lna = lna_run(corner)

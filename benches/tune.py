@@ -18,7 +18,7 @@ def noise_deck(corner, chosen, nodesets, band):
     for code, centre in chosen:
         lines += macro.set_code(code, corner.vdd)
         lines += [f"noise v(rf_out) vrf lin 3 {centre - 1e6:.6e} {centre + 1e6:.6e}",
-                  "setplot previous", "write noise.raw inoise_spectrum"]
+                  "setplot previous", "write noise.raw inoise_spectrum", "destroy all"]
 
     # Noise across the band
     # Only the datasheet plots read noise_band.raw. It runs last and changes no printed figure.
@@ -26,7 +26,7 @@ def noise_deck(corner, chosen, nodesets, band):
     for code, _ in chosen:
         lines += macro.set_code(code, corner.vdd)
         lines += [f"noise v(rf_out) vrf lin {points} {start:.6e} {stop:.6e}",
-                  "setplot previous", "write noise_band.raw inoise_spectrum"]
+                  "setplot previous", "write noise_band.raw inoise_spectrum", "destroy all"]
     lines += [".endc"]
     return macro.front(corner, "tune noise", band=band) + nodesets + "\n".join(lines) + "\n"
 

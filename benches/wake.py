@@ -33,6 +33,10 @@ TAIL = 100e-9
 # period at 1e-3, the tone gain after ready lies 0.11 to 0.13 dB under the AC gain.
 TRANSIENT_OPTIONS = ".options reltol=1e-3\n"
 
+# Only these vectors are kept, because the whole front end's nodes over the
+# transient would take gigabytes.
+SAVED = "v(rf_out) v(en) v(band) v(bias_ok) v(ready) v(vdd) i(vdd)"
+
 # Sequencer in the logic simulator
 # The bridges switch at mid-supply with 50 ps delays, near the kit's cells, not the 1 ns default.
 SEQUENCER_CARDS = """\
@@ -79,9 +83,9 @@ def case_deck(corner, code, case, band, tone_hz):
     return (macro.front(corner, f"wake bench, {case} case, {band.name} band", code, ok_load=False,
                         supply=supply, source=tone, enable=enable, band=band, pin=pin)
             + clock_source(vdd, 3e-9) + cards
-            + TRANSIENT_OPTIONS + ".control\nset num_threads=1\n"
+            + TRANSIENT_OPTIONS + f".save {SAVED}\n.control\nset num_threads=1\n"
             + f"tran {step:.4e} {stop:.4e} 0 {step:.4e}{start}\n"
-            + f"write {case}.raw v(rf_out) v(en) v(band) v(bias_ok) v(ready) v(vdd) i(vdd)\n.endc\n"), amplitude
+            + f"write {case}.raw {SAVED}\n.endc\n"), amplitude
 
 
 def band_change(time, plot, vdd, level_db, centres, final_db):

@@ -115,10 +115,13 @@ def operating_point(corner, title, code=0, band=MAIN):
 def sweep_deck(corner, title, codes=range(CODES), grid=None, name="sweep", nodesets="", band=MAIN):
     """AC deck of the front end at the given codes, on the band's code grid unless given one."""
     start, stop, points = grid or band.code_sweep
+
+    # Each code's plot is dropped once written, because ngspice keeps every
+    # node of every plot, which took 2.4 GB over the 32 codes.
     lines = [".control", "set num_threads=1", "set appendwrite"]
     for code in codes:
         lines += set_code(code, corner.vdd)
-        lines += [f"ac lin {points} {start} {stop}", f"write {name}.raw v(rf_in) v(rf_out)"]
+        lines += [f"ac lin {points} {start} {stop}", f"write {name}.raw v(rf_in) v(rf_out)", "destroy all"]
     lines += [".endc"]
     return front(corner, title, band=band) + nodesets + "\n".join(lines) + "\n"
 

@@ -7,7 +7,7 @@
 module preselector(rf_in, rf_out, vss);
     inout rf_in, rf_out, vss;
     electrical rf_in, rf_out, vss;
-    electrical lna_noisy, lna_series, lna_gate, lna_control, lna_drain, res_in;
+    electrical lna_noisy, lna_series, lna_gate, lna_control, lna_drain, lna_out, res_in, res_out;
     electrical node_a, node_b, node_c, node_s;
     electrical level_1, level_2, level_3, level_4, level_5;
 
@@ -50,6 +50,22 @@ module preselector(rf_in, rf_out, vss);
     parameter real lna_output_resistance       = 1100     from (0:inf);
     parameter real lna_output_capacitance      = 28e-15   from [0:inf);
     parameter real lna_input_noise             = 0.57e-9  from [0:inf);
+
+    // ------------------------------------------------------------------------
+    // Band switches, band pin low
+    // ------------------------------------------------------------------------
+    // Each series switch is its on-resistance between two shunt admittances,
+    // which hold its junctions, the off switch of the other band and the bleeds.
+    parameter real switch_input_resistance     = 3.0      from (0:inf);
+    parameter real switch_output_resistance    = 3.0      from (0:inf);
+    parameter real switch_lna_capacitance      = 0.15e-12 from [0:inf);
+    parameter real switch_lna_conductance      = 0.0      from [0:inf);
+    parameter real switch_input_capacitance    = 0.06e-12 from [0:inf);
+    parameter real switch_input_conductance    = 0.0      from [0:inf);
+    parameter real switch_output_capacitance   = 0.06e-12 from [0:inf);
+    parameter real switch_output_conductance   = 0.0      from [0:inf);
+    parameter real switch_load_capacitance     = 0.15e-12 from [0:inf);
+    parameter real switch_load_conductance     = 0.0      from [0:inf);
 
     // ------------------------------------------------------------------------
     // Resonator coils, taps and fixed capacitors
@@ -123,7 +139,7 @@ module preselector(rf_in, rf_out, vss);
 
     branch (lna_series, lna_gate) lna_input_coil;
     branch (lna_drain, vss)       lna_drain_coil;
-    branch (res_in, vss)          lna_output_coil;
+    branch (lna_out, vss)         lna_output_coil;
     branch (node_a, node_c)       arm_a;
     branch (node_c, node_b)       arm_b;
     branch (node_c, node_s)       stub;
@@ -228,22 +244,35 @@ module preselector(rf_in, rf_out, vss);
                            + lna_drain_coil_resistance * I(lna_drain_coil);
         I(lna_drain, vss) <+ V(lna_drain, vss) * (1 / lna_drain_resistance + lna_drain_conductance)
                            + lna_drain_capacitance * ddt(V(lna_drain, vss));
-        I(lna_drain, res_in) <+ lna_match_capacitance * ddt(V(lna_drain, res_in));
+        I(lna_drain, lna_out) <+ lna_match_capacitance * ddt(V(lna_drain, lna_out));
         V(lna_output_coil) <+ lna_output_inductance * ddt(I(lna_output_coil))
                             + lna_output_coil_resistance * I(lna_output_coil);
-        I(res_in, vss) <+ V(res_in, vss) / lna_output_resistance
-                        + lna_output_capacitance * ddt(V(res_in, vss));
+        I(lna_out, vss) <+ V(lna_out, vss) / lna_output_resistance
+                         + lna_output_capacitance * ddt(V(lna_out, vss));
+
+        // --------------------------------------------------------------------
+        // Band switches
+        // --------------------------------------------------------------------
+        I(lna_out, vss) <+ switch_lna_conductance * V(lna_out, vss) + switch_lna_capacitance * ddt(V(lna_out, vss));
+        I(lna_out, res_in) <+ V(lna_out, res_in) / switch_input_resistance
+                            + white_noise(4 * `P_K * $temperature / switch_input_resistance, "switch_input");
+        I(res_in, vss) <+ switch_input_conductance * V(res_in, vss) + switch_input_capacitance * ddt(V(res_in, vss));
+        I(res_out, vss) <+ switch_output_conductance * V(res_out, vss)
+                         + switch_output_capacitance * ddt(V(res_out, vss));
+        I(res_out, rf_out) <+ V(res_out, rf_out) / switch_output_resistance
+                            + white_noise(4 * `P_K * $temperature / switch_output_resistance, "switch_output");
+        I(rf_out, vss) <+ switch_load_conductance * V(rf_out, vss) + switch_load_capacitance * ddt(V(rf_out, vss));
 
         // --------------------------------------------------------------------
         // Resonator
         // --------------------------------------------------------------------
         // taps, cross-coupling and port loads
         I(res_in, node_a) <+ input_tap_capacitance * ddt(V(res_in, node_a));
-        I(rf_out, node_b) <+ output_tap_capacitance * ddt(V(rf_out, node_b));
-        I(res_in, rf_out) <+ cross_capacitance * ddt(V(res_in, rf_out));
+        I(res_out, node_b) <+ output_tap_capacitance * ddt(V(res_out, node_b));
+        I(res_in, res_out) <+ cross_capacitance * ddt(V(res_in, res_out));
         I(res_in, vss) <+ V(res_in, vss) / bleed_resistance + input_capacitance * ddt(V(res_in, vss))
                         + white_noise(4 * `P_K * $temperature / bleed_resistance, "bleed");
-        I(rf_out, vss) <+ output_capacitance * ddt(V(rf_out, vss));
+        I(res_out, vss) <+ output_capacitance * ddt(V(res_out, vss));
 
         // arms and stub
         V(arm_a) <+ arm_a_inductance * ddt(I(arm_a)) + arm_a_resistance * I(arm_a)
