@@ -17,10 +17,10 @@ XMI4 sel_low  sel_high vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.
 * ----------------------------------------------------------------------------
 * Every gate is fed through 10 kohm, so it follows its channel at RF and
 * the gate capacitance does not load the 50 ohm path.
-XSH1 lna_out  gate_h1 high_in vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u   $ 3 ohm
-XSH2 high_out gate_h2 rf_out  vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u
-XSL1 lna_out  gate_l1 low_in  vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u
-XSL2 low_out  gate_l2 rf_out  vss sg13_lv_nmos w=200u l=0.13u ng=20 ad=38p as=38p pd=216u ps=216u
+XSH1 lna_out  gate_h1 high_in vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=22.8p as=22.8p pd=129.6u ps=129.6u   $ 5 ohm, off capacitance kept off the 2.4 GHz skirts
+XSH2 high_out gate_h2 rf_out  vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=22.8p as=22.8p pd=129.6u ps=129.6u
+XSL1 lna_out  gate_l1 low_in  vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=22.8p as=22.8p pd=129.6u ps=129.6u
+XSL2 low_out  gate_l2 rf_out  vss sg13_lv_nmos w=120u l=0.13u ng=12 ad=22.8p as=22.8p pd=129.6u ps=129.6u
 XRH1 sel_high gate_h1 vss rppd w=0.5u l=19.3u b=0
 XRH2 sel_high gate_h2 vss rppd w=0.5u l=19.3u b=0
 XRL1 sel_low  gate_l1 vss rppd w=0.5u l=19.3u b=0

@@ -6,8 +6,8 @@ Xcore gin src drain lna_out ibias pchg vdd vss lna_core
 Xband gin src drain lna_out band vdd vss       lna_band
 
 * coils
-Xlg rf_in   gin   coil l=9.0n
+Xlg rf_in   gin   coil l=8.0n
 Xls src     vss   coil l=0.96n
-Xld vdd     drain coil l=6.15n
+Xld vdd     drain coil l=5.95n
 Xlo lna_out vss   coil l=10.1n
 .ends lna

@@ -15,8 +15,8 @@ XMI4 band_on  bandb vdd vdd sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.68u
 * Input match
 * ----------------------------------------------------------------------------
 * Gate-source capacitance outside the DC block brings the gate loop to 1.41 GHz.
-XCX  gin      gs_plate cap_cmim w=22u l=22u   $ 0.73 pF
-XMX  gs_plate gate_x   src vss sg13_lv_nmos w=70u l=0.13u ng=7 ad=13.3p as=13.3p pd=75.6u ps=75.6u   $ 9 ohm, 12 fF off
+XCX  gin      gs_plate cap_cmim w=23u l=23u   $ 0.80 pF, keeps the 1.34 GHz match with Lg at 8 nH
+XMX  gs_plate gate_x   src vss sg13_lv_nmos w=40u l=0.13u ng=4 ad=7.6p as=7.6p pd=43.2u ps=43.2u   $ 16 ohm, 7 fF off, less junction on the 2.4 GHz gate
 XRX  band_on  gate_x   vss rppd w=0.5u l=19.3u b=0
 XBX  gs_plate vss      vss rppd w=0.5u l=38.6u b=0   $ 20 kohm, holds the plate while off
 
