@@ -63,7 +63,10 @@ def main():
 
     measured = centres[np.isfinite(centres)]
     print(f"coverage_mhz = {band.coverage(measured) / 1e6:.3f}")
-    print(f"step_mhz = {band.largest_step(measured) / 1e6:.3f}")
+    try:
+        print(f"step_mhz = {band.largest_step(measured) / 1e6:.3f}")
+    except MeasureError as error:
+        print(f"* step: {error}")
     print(f"span_low_ghz = {np.min(measured) / 1e9:.4f}")
     print(f"span_high_ghz = {np.max(measured) / 1e9:.4f}")
 

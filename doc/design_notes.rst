@@ -1043,3 +1043,100 @@ were on the first-cut schematics and are kept only as history.
    88.6 MHz at ss_cold and 6.6 MHz at ss_cold_fastpass, besides 54.3 MHz at
    ss_hot, so the row fails with a figure at every corner. The fit is
    unchanged wherever a sub-bank does turn on.
+
+9. Telemetry band
+-----------------
+
+9.1 Telemetry-band resonator centred too high
+   The first cut of resonator_low_core scaled the taps by 2.26, the ratio
+   that keeps the external Q, and its span sat 22% above the telemetry
+   blocks. Too little fixed capacitance was left on the nodes. Larger taps,
+   a 31 fF node reserve and sub-banks of exactly three copies of each 2.4 GHz
+   sub-bank device re-centred it, and the ss_cold span then reached 1.355 GHz
+   against the 1.365 GHz it must pass (resonator_low_sweep bench).
+
+9.2 Loss of a 10% telemetry passband
+   With the coils at a Q of 15 and the 2.4 GHz resonator's fractional band of
+   about 10%, the telemetry resonator lost 7.3 to 8.6 dB in 50 ohm. The taps
+   (0.60 pF) and a 3.6 nH stub widen the band to 15 to 19%, which loses 4.0 to
+   5.3 dB over the corners. The 300 MHz rejection offsets are 21% of the
+   centre here, so the wider band still rejects at least 13.7 dB on each side
+   (resonator_low_sweep bench, five corners, commit d78e2da).
+
+9.3 Far skirt of the cross-coupling
+   A 242 fF cross-coupling lifted the far skirt by feed-through and left
+   6 dB of rejection above the band. At 218 fF, with the stub re-placed, the
+   zeros sit near 1.13 and 1.75 GHz at code 16.
+
+9.4 Tune net with both banks
+   Through the first DAC tree both banks took the tune net's t63 to 106 ns at
+   code 20 at ss_cold and 140 ns at ss_cold_fastpass, and the telemetry
+   stub, fed through its own 14.7 kohm, settled with a t63 of up to 334 ns
+   (34.7 mV off 1 us after the en edge at ss_cold_fastpass). Both devices of
+   every transmission gate are weak near mid-rail at the slow corners. The
+   tree is now three times as wide and the stub is fed through about 1 kohm.
+   Scratch runs of the bench's wake deck at codes 8 to 24 gave a t63 of at
+   most 67 ns on vtune and 78 ns on the telemetry node_s at ss_cold, and 75
+   and 86 ns at ss_cold_fastpass. The resonator_low_sweep bench gives 56.5 and
+   67.5 ns at its wake code at ss_cold (commit e8217ad).
+
+9.5 Off capacitance of the LNA's band elements
+   The switched gate-source cmim and the drain cmims of lna_band cost the LNA
+   0.95 dB of 2.4 GHz gain and took its worst S11 to -7.5 dB before the coils
+   were re-centred. With Lg 9.0 nH the project's lna_gain row read 12.74 dB
+   at ff_hot, under its 13 dB. A shorter Lg moves the input match up, but it
+   raises the LNA's gain 300 MHz above the band and costs upper rejection
+   (9.74 dB at ss_cold with Lg 7.9 nH). Lg is 8.0 nH, Ld 5.95 nH, the
+   gate-source switch 40 um and the series band switches 120 um in place of
+   200 um, which hang less capacitance on the 50 ohm nodes. lna_gain reads
+   13.21 dB at ff_hot, and the tune bench's upper rejection at least 11.44 dB
+   (ff_hot, commit 169c36b).
+
+9.6 Cross-coupling added at the band switch
+   A 40 fF cmim from high_in to high_out, meant to pull the upper zero down,
+   pushed both zeros away from the band instead, and took the upper rejection
+   at ss_cold from 13.12 to 9.44 dB. It was dropped.
+
+9.7 Model centre with the band switches
+   With the band switches and the idle telemetry resonator in the front end,
+   the model's centre lay 11.0 MHz from the transistors' at tt, and 13.2 MHz
+   once the model had the switches. The model ran above the transistors at
+   the low codes. The idle resonator's 1.5 pF level bypasses, 3.1 to 3.4 pF
+   a level net in all, load the level nets that the 2.4 GHz resonator's even
+   mode sees. The model bench now adds the idle resonator's capacitance on
+   each level net, from an AC run of resonator_low at the middle code, and
+   the worst error is 4.27 MHz at ss_cold (model bench, five corners,
+   commit bfbc6e6).
+
+9.8 Memory of the code sweep
+   With both resonators in the kit's RF mode, ngspice kept every node of all
+   32 AC plots of the code sweep and one tune run took 2.4 GB, so eight
+   mismatch samples at once were killed. Each code's plot is now destroyed
+   once written, which takes a run to 125 MB with the same figures. The wake
+   transient saves only the vectors it writes.
+
+9.9 Sequencer timing through the band input
+   The first flow run gave -3.745 ns of setup slack on the path from band to
+   ready. A set_max_delay to an output port also subtracts the port's output
+   delay, so half a period less the 6.25 ns output delay left a negative
+   budget. The path has its own bound of 0.3 of a period from band to ready.
+
+9.10 Unknown band stages in the gate-level netlist (open)
+   In Icarus with the kit's cell models the two band stages start unknown,
+   because the clear leaves them alone. Where bias_ok is high before en, the
+   clear is then unknown and the count stays unknown until the stages are
+   clocked. The RTL reset test counts no unknown output. The gate-level
+   netlist matters only in the wake bench's co-simulation, where two gated
+   clock edges (47 ns at most) come before the earliest bias_ok at 72 ns.
+
+9.11 Band fault that the telemetry rows miss
+   The first planted band fault fed the main band's input switch from the
+   wrong select phase. In the telemetry band both input switches then
+   conduct and the 2.4 GHz resonator's input is held to vss through 5 ohm
+   and its 35 ohm shunt switch. That costs the telemetry band only about
+   5 dB, and the telemetry gain stays at -0.66 dB at tt, above the row's
+   -3 dB. No telemetry row catches it, and it stays in the sign-off as a
+   listed miss. The main band's net_gain row catches the same patch. The
+   fault that a telemetry row catches feeds the telemetry resonator's input
+   switch from the wrong phase, which leaves the LNA output on neither
+   resonator in the telemetry band (-27.7 dB at tt).
