@@ -41,4 +41,16 @@ XPL2 low_out  sel_high vss vss sg13_lv_nmos w=20u l=0.13u ng=2 ad=3.8p as=3.8p p
 XBH  high_out vss vss rppd w=0.5u l=38.6u b=0   $ 20 kohm
 XBL  low_out  vss vss rppd w=0.5u l=38.6u b=0
 XBO  rf_out   vss vss rppd w=0.5u l=38.6u b=0
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+XW1  lna_out  vss cparasitic c=10f
+XW2  high_in  vss cparasitic c=10f
+XW3  high_out vss cparasitic c=10f
+XW4  low_in   vss cparasitic c=10f
+XW5  low_out  vss cparasitic c=10f
+XW6  rf_out   vss cparasitic c=10f
+XW7  sel_high vss cparasitic c=5f
+XW8  sel_low  vss cparasitic c=5f
 .ends band_switch

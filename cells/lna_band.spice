@@ -35,4 +35,14 @@ XCM  drain    out_plate cap_cmim w=20.7u l=20.7u   $ 0.65 pF beside the 0.46 pF 
 XMM  out_plate gate_m  lna_out vss sg13_lv_nmos w=50u l=0.13u ng=5 ad=9.5p as=9.5p pd=54u ps=54u
 XRM  band_on  gate_m   vss rppd w=0.5u l=19.3u b=0
 XBM  out_plate vss     vss rppd w=0.5u l=38.6u b=0
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+XW1  gs_plate   vss cparasitic c=5f
+XW2  tank_plate vss cparasitic c=5f
+XW3  out_plate  vss cparasitic c=5f
+XW4  gin        vss cparasitic c=5f
+XW5  drain      vss cparasitic c=5f
+XW6  lna_out    vss cparasitic c=5f
 .ends lna_band

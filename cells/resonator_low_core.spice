@@ -13,11 +13,11 @@ XCTA    res_in  node_a  cap_cmim w=20u l=20u   $ 0.60 pF, external Q for a 17% b
 XCTB    rf_out  node_b  cap_cmim w=20u l=20u
 XCX     res_in  rf_out  cap_cmim w=12u l=12u   $ 218 fF, zeros near 1.13 and 1.75 GHz at code 16
 
-* node capacitors
-* XCNA and XCNB are the re-centring reserve. Shrink both by the capacitance
-* that extraction adds to node_a and node_b.
-XCNA    node_a  vss     cap_cmim w=4.47u l=4.47u   $ 31 fF, centres the span on the blocks at tt
-XCNB    node_b  vss     cap_cmim w=4.47u l=4.47u
+* node capacitance
+* The node cmim of the first cut (31 fF) gave way to the estimated wire
+* load below. The 2.4 GHz core's extraction added 22 fF a node, 15 fF of it
+* from its own 90 um of MOSCAP fingers, and this bank has three times the
+* fingers.
 
 * MOSCAP sub-banks
 * Each level has three copies of the 2.4 GHz sub-bank device, so the bank is
@@ -79,5 +79,17 @@ XRF     vtune   node_s  vss  rppd w=0.5u l=1.9u b=0   $ about 1 kohm, node_s wit
 
 * input bleed
 XRB     res_in  vss     vss  rppd w=0.5u l=19u b=0   $ 10 kohm, DC path for res_in, 0.02 dB
+
+* wire loads
+XW1     node_a  vss  cparasitic c=45f
+XW2     node_b  vss  cparasitic c=45f
+XW3     res_in  vss  cparasitic c=10f
+XW4     rf_out  vss  cparasitic c=10f
+XW5     node_s  vss  cparasitic c=10f
+XW6     vlev1   vss  cparasitic c=5f
+XW7     vlev2   vss  cparasitic c=5f
+XW8     vlev3   vss  cparasitic c=5f
+XW9     vlev4   vss  cparasitic c=5f
+XW10    vlev5   vss  cparasitic c=5f
 
 .ends resonator_low_core
