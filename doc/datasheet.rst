@@ -20,6 +20,12 @@ staggered levels of the MOSCAP sub-banks. A beta-multiplier reference biases
 the LNA and pre-charges its gate at wake-up, and a synchronous sequencer
 raises ``ready`` once the gain has settled.
 
+The ``band`` pin selects a second resonator for the wireless medical
+telemetry blocks at 1.395 to 1.400 and 1.427 to 1.432 GHz, through series
+switches at the 50 ohm interfaces, and retunes the LNA with switched
+capacitors. This datasheet characterises the 2.4 GHz band, with ``band``
+low. The telemetry band's rows and figures are in the README's results.
+
 The macro runs from 1.08 to 1.32 V and from -20 to 85 C, draws about 5 mW
 when enabled and under 3.3 uA in power-down, and wakes to within 1 dB of its
 final gain in under 400 ns. A supply detector holds ``ready`` low until the
@@ -71,7 +77,7 @@ their extracted netlists.
      - Cascoded beta multiplier with start-up, pre-charge, bias_ok and a supply detector
      - 330 ns pre-charge pulse, bias_ok above half the reference current and above a supply of about 0.97 V
    * - wake_sequencer
-     - Clock gate, asynchronous clear, two-stage release, period counter
+     - Clock gate, band synchroniser, asynchronous clear, two-stage release, period counter
      - 24 counted periods of the 32 MHz clock
 
 3. Ports
@@ -94,6 +100,12 @@ The top cell ``preselector`` has the ports below, in this order.
    * - tune4 .. tune0
      - in
      - Tuning word at CMOS levels, tune4 the MSB. Code 0 tunes highest
+   * - band
+     - in
+     - Band select at CMOS level. Low selects 2.36 to 2.50 GHz, high the
+       telemetry blocks at 1.395 to 1.400 and 1.427 to 1.432 GHz. A change
+       drops ready at once and restarts its count. Every level must last at
+       least 2 ns
    * - en
      - in
      - Enable, active high. Low is power-down and clears the sequencer. May

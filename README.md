@@ -1,29 +1,36 @@
 <!-- ----------------------------------------------------------------------------
-README.md   Tunable 2.4 GHz receive preselector on IHP SG13G2
+README.md   Dual-band receive preselector on IHP SG13G2
 ----------------------------------------------------------------------------- -->
 
 # epione-select
 
-epione-select is a hard macro for the receive path of a wearable patient-monitor radio. It amplifies the antenna signal with a cascode LNA and selects one channel of the 2.36 to 2.50 GHz medical body-area and ISM bands with a tunable, MOSCAP-loaded T-shaped dual-mode resonator. A 5-bit word tunes the resonator through an rppd string DAC. A beta-multiplier reference biases the LNA and pre-charges its gate at wake-up, and a SystemVerilog sequencer raises `ready` once the gain has settled. The macro is built on IHP SG13G2 with sg13_lv MOS, cap_cmim, rppd and, in the supply detector, pnpMPA, for 1.08 to 1.32 V and -20 to 85 C. The LNA core and the resonator core are drawn in Magic, and every row is signed off with their extracted netlists. A Verilog-A model, fitted to block runs at each corner, carries the records that are too long for the transistors. The datasheet is doc/datasheet.rst.
+epione-select is a hard macro for the receive path of a wearable patient-monitor radio. It amplifies the antenna signal with a cascode LNA and selects one channel with a tunable, MOSCAP-loaded T-shaped dual-mode resonator, in one of two bands chosen by the `band` pin: the 2.36 to 2.50 GHz medical body-area and ISM bands with `band` low, and the wireless medical telemetry blocks at 1.395 to 1.400 and 1.427 to 1.432 GHz with `band` high. Each band has a resonator of its own, and series switches at the 50 ohm interfaces join the chosen one between the LNA and `rf_out`, while switched capacitors retune the LNA's matching. A 5-bit word tunes both resonators through one rppd string DAC. A beta-multiplier reference biases the LNA and pre-charges its gate at wake-up, and a SystemVerilog sequencer raises `ready` once the gain has settled. The macro is built on IHP SG13G2 with sg13_lv MOS, cap_cmim, rppd and, in the supply detector, pnpMPA, for 1.08 to 1.32 V and -20 to 85 C. The LNA core and the 2.4 GHz resonator core are drawn in Magic, and every row is signed off with their extracted netlists. The cells that the telemetry band adds are simulated from their schematics with estimated wire loads. A Verilog-A model of the 2.4 GHz band, fitted to block runs at each corner, carries the records that are too long for the transistors. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
 ```
-            +---------+   lna_out   +----------------+
- rf_in o----|   lna   |------------>|   resonator    |----o rf_out
-            +---------+   (50 ohm)  +----------------+
-               ^  ^                     ^ vtune  ^ vlev1..5
-         ibias |  | pchg            +----+--------+--+
-            +--+--+----+            |    tune_dac    |<---- tune4..tune0
- en o-------| bias_ref |            +----------------+
-            +----+-----+                    ^ en
-                 | bias_ok
-            +----v-----------+
- clk o----->| wake_sequencer |----o ready
-            +----------------+
+                           band_switch, input and output switches
+           +----------+ lna_out  +-------+   +---------------+   +-------+
+ rf_in o---|   lna    |--------->|  o-o--|-->|   resonator   |-->|--o-o  |
+           | lna_core | (50 ohm) |       |   |   (2.4 GHz)   |   |       |---o rf_out
+           | lna_band |          |  o o--|-->| resonator_low |-->|--o o  |
+           +----------+          +-------+   |  (telemetry)  |   +-------+
+             ^  ^    ^ band          ^ band  +---------------+       ^ band
+       ibias |  |                              ^ vtune  ^ vlev1..5
+             |  | pchg                     +---+--------+--+
+           +-+--+-----+                    |    tune_dac   |<---- tune4..tune0
+ en o------| bias_ref |                    +---------------+
+           +----+-----+                            ^ en
+                | bias_ok
+           +----v-----------+
+ clk o---->| wake_sequencer |----o ready
+ band o--->|                |
+           +----------------+
 ```
 
-The resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of about 8 to 11% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks of 0.25 um fingers whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 465 MHz (2.20 to 2.66 GHz at typical, with the cores extracted) in steps of at most 18 MHz between centres inside the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband. Every tune figure is simulated with the MOSCAP fingers in the kit's RF mode, which carries their channel loss.
+The 2.4 GHz resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of about 8 to 11% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks of 0.25 um fingers whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 465 MHz (2.20 to 2.66 GHz at typical, with the cores extracted) in steps of at most 18 MHz between centres inside the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband. Every tune figure is simulated with the MOSCAP fingers in the kit's RF mode, which carries their channel loss.
+
+The telemetry-band resonator is the same T shape scaled to 1.41 GHz. Its nodes carry three copies of each 2.4 GHz sub-bank on the same five DAC levels, so its fractional span matches the first one's (1.29 to 1.53 GHz at typical), and its coils are modelled with a Q of 15 at 1.41 GHz. Its 0.60 pF taps and 3.6 nH stub give a passband of 14 to 17%, which loses less than a 10% band would with these coils, and a 218 fF cross-coupling places its zeros near 1.13 and 1.75 GHz. Its 8 pF stub bypass series-resonates with the stub coil at 0.94 GHz, well below the band. Each of the four series band switches is a 120 um NMOS of about 5 ohm, and shunt switches hold the idle resonator's ports at ground. With `band` high, lna_band adds 0.80 pF from the gate loop to the source, 0.72 pF on the drain tank and 0.65 pF beside the output match capacitor, each through an NMOS switch.
 
 ## 2. Results
 
@@ -114,6 +121,7 @@ The top cell `preselector` (cells/preselector.spice) has these ports, in this or
 | rf_in | in | 50 ohm antenna port, AC-coupled inside |
 | rf_out | out | 50 ohm port into the mixer, AC-coupled inside |
 | tune4 .. tune0 | in | Tuning word at CMOS levels, tune4 the MSB; code 0 tunes highest |
+| band | in | Band select at CMOS level. Low selects 2.36 to 2.50 GHz, high the telemetry blocks at 1.395 to 1.400 and 1.427 to 1.432 GHz. A change drops ready at once and restarts its count. Every level must last at least 2 ns |
 | en | in | Enable, active high. Low is power-down and clears the sequencer. en may be tied to vdd on any supply ramp |
 | clk | in | 32 MHz clock, 50% duty, may run during power-down |
 | ready | out | High once the gain is within 1 dB of final; falls with en |
@@ -124,18 +132,22 @@ The wake-up rows of the specification are taken from the en edge with the supply
 
 ## 4. Blocks
 
-Each block is one hand-written SPICE subcircuit, and each parent holds only instances and coils. The coils are the lumped model in models/coil.spice, an inductor with a series resistance for a Q of 15 at 2.43 GHz.
+Each block is one hand-written SPICE subcircuit, and each parent holds only instances and coils. The coils are the lumped models in models/coil.spice, an inductor with a series resistance for a Q of 15 at 2.43 GHz (`coil`, for the LNA and the 2.4 GHz resonator) or at 1.41 GHz (`coil_low`, for the telemetry-band resonator). The cells new with the telemetry band (lna_band, band_switch and resonator_low_core) are not drawn, and their schematics carry estimated wire loads.
 
 | Cell | File | Contents |
 |---|---|---|
 | lna_core | cells/lna_core.spice | Cascode pair of 262.5 um, cascoded replica at 1/37.5 whose 1.8 kohm level shift sets both cascode gates, 4 pF cascode-gate bypass, 20 kohm gate filter with its pre-charge switch, 51 fF extra gate-source cmim, DC block, output match capacitor and shunts. Drawn, with its DC straps sized for 4.38 mA |
-| lna | cells/lna.spice | lna_core with Lg 9.5 nH, Ls 0.96 nH, Ld 6.4 nH and the output coil 9.3 nH |
+| lna_band | cells/lna_band.spice | Band buffer and three cmims switched in with `band` high: 0.80 pF from the gate loop to the source through a 40 um switch, 0.72 pF from the drain to ground and 0.65 pF from the drain to lna_out through 50 um switches |
+| lna | cells/lna.spice | lna_core and lna_band with Lg 8.0 nH, Ls 0.96 nH, Ld 5.55 nH and the output coil 10.1 nH |
+| band_switch | cells/band_switch.spice | Band buffer, four 120 um series switches joining lna_out and rf_out to the chosen resonator, with their gates fed through 10 kohm, four 20 um shunt switches holding the idle resonator's ports, and 20 kohm bleeds |
 | resonator_core | cells/resonator_core.spice | Ten MOSCAP sub-banks of 0.25 um fingers, 90.6 um a node, their level bypasses, 6 fF node cmim, 211 fF taps, 108 fF cross-coupling, 16 pF stub bypass and the rppd feed. Drawn |
 | resonator | cells/resonator.spice | resonator_core with two 10 nH arms and a 1.04 nH stub coil |
-| tune_dac | cells/tune_dac.spice | 48-unit rppd string of 4.0 kohm, 32-tap transmission-gate tree (code 0 on node 12, code k on node 13+k), five level taps on nodes 3, 8, 13, 18 and 23, header PMOS and pull-downs |
+| resonator_low_core | cells/resonator_low_core.spice | Thirty MOSCAP sub-bank devices, three copies of each 2.4 GHz one a node, 1.5 pF level bypasses, 0.60 pF taps, 218 fF cross-coupling, 8 pF stub bypass fed from vtune through about 1 kohm |
+| resonator_low | cells/resonator_low.spice | resonator_low_core with two 10 nH arms and a 3.6 nH stub coil, modelled with a Q of 15 at 1.41 GHz |
+| tune_dac | cells/tune_dac.spice | 48-unit rppd string of 4.0 kohm, 32-tap transmission-gate tree (code 0 on node 12, code k on node 13+k) wide enough for both resonator banks, five level taps on nodes 3, 8, 13, 18 and 23, header PMOS and pull-downs |
 | bias_ref | cells/bias_ref.spice | Cascoded beta multiplier near weak inversion, its 1 um vgp devices on a rail gated off in power-down, output mirror of ratio 9.4, start-up, power-down footer, 330 ns pre-charge pulse, bias_ok detector, and a supply detector of seventeen pnpMPA units, rppd taps and a two-stage comparator |
-| rf_front | cells/rf_front.spice | lna, resonator, bias_ref and tune_dac |
-| wake_sequencer | rtl/wake_sequencer.sv | Clock gated by en, clear while en and bias_ok are not both high, two release stages and 24 counted periods |
+| rf_front | cells/rf_front.spice | lna, band_switch, both resonators, bias_ref and tune_dac |
+| wake_sequencer | rtl/wake_sequencer.sv | Clock gated by en, two band stages that the clear leaves alone, clear while en and bias_ok are not both high or the band differs from its second stage, two release stages, 24 counted periods, and ready gated by the band's equality with its second stage |
 | preselector | cells/preselector.spice | rf_front and wake_sequencer |
 
 The leaf cells have these ports, in this order.
@@ -146,7 +158,10 @@ The leaf cells have these ports, in this order.
 | resonator_core | res_in rf_out node_a node_b node_s vtune vlev1 vlev2 vlev3 vlev4 vlev5 vss |
 | tune_dac | tune4 tune3 tune2 tune1 tune0 en vtune vlev1 vlev2 vlev3 vlev4 vlev5 vdd vss |
 | bias_ref | en ibias pchg bias_ok vdd vss |
-| wake_sequencer | clk en bias_ok ready vdd vss |
+| lna_band | gin src drain lna_out band vdd vss |
+| band_switch | lna_out high_in high_out low_in low_out rf_out band vdd vss |
+| resonator_low_core | res_in rf_out node_a node_b node_s vtune vlev1 vlev2 vlev3 vlev4 vlev5 vss |
+| wake_sequencer | clk en band bias_ok ready vdd vss |
 
 The Verilog-A model model/preselector.va describes the whole macro in small signal, with the tuning code as a parameter: the DAC string's equations, a C-V law for each MOSCAP sub-bank with a rise in strong inversion and a depletion share of its own, the resonator's coils, taps and cross-coupling with their losses, and the LNA as a two-port with an input noise source. The model bench fits it at each corner from block runs of the extracted cores, with the MOSCAPs in the kit's RF mode, and compares it with the transistors at every code. The datasheet's section 8 gives its equations and its agreement.
 
@@ -192,13 +207,14 @@ The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with d_cosim,
 | `make layout` | Builds the GDS of the two drawn cores |
 | `make crossings` | Runs tune, stability, startup, powerdown and the en-edge wake case at the five crossings of benches/crossings.toml, outside CI |
 | `make sweep` | Runs startup, powerdown, stability and supply at all 80 combinations of process, supply, temperature and passives of benches/sweep.toml, and tune at the 32 that push the span's ends, and writes doc/records/sweep.csv, outside CI, about 45 minutes on 8 cores |
+| `make band-change` | Runs the band_change bench at tt, a change from the main band to the telemetry band with en high, outside CI, about 7 CPU minutes |
 | `make hbt` | Runs the supply bench with pnpMPA's saturation current scaled by 0.5 and 2 at four corners (benches/hbt_spread.toml), outside CI, under a minute on 8 cores |
 | `make records` | Writes the model's tuning calibration and the passbands of every code at every corner and at -20, 27 and 85 C to doc/records, outside CI, about 3 minutes on 2 cores |
 | `make plots` | Draws the datasheet plots from the last sign-off run into doc |
 
 The last line of a sign-off run is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the open-items list, `signoff/pending`, and SIGNOFF FAIL or ERROR fails continuous integration. `.ci/run` installs what it needs, calls `make check` and prints the open items.
 
-Block benches that carry no rows are kept for design: `signoff sim signoff/preselector.toml lna_ac --corner tt` (also resonator_sweep and seq_cosim).
+Block benches that carry no rows are kept for design: `signoff sim signoff/preselector.toml lna_ac --corner tt` (also resonator_sweep, resonator_low_sweep, band_ac and seq_cosim). Pass `--samples 0` while designing, because a row with samples makes `signoff sim` start every sample at once unless `-j` is given.
 
 ## 7. Run times
 
@@ -290,15 +306,18 @@ Each row of the specification names a figure BENCH.NAME, and the benches below p
 
 | Bench | Kind | What it runs |
 |---|---|---|
-| tune | command | rf_front AC from 1.96 to 2.96 GHz in 8 MHz steps at all 32 codes, with every MOSCAP finger of the extracted resonator core in the kit's RF mode, the codes nearest 2.36, 2.43 and 2.50 GHz swept again from 1.8 to 3.2 GHz in 2 MHz steps, and .noise at those codes |
+| tune | command | rf_front AC from 1.96 to 2.96 GHz in 8 MHz steps at all 32 codes with `band` low, with every MOSCAP finger of both resonator cores in the kit's RF mode, the codes nearest 2.36, 2.43 and 2.50 GHz swept again from 1.8 to 3.2 GHz in 2 MHz steps, and .noise at those codes |
+| tune_telemetry | command | The same with `band` high, from 1.10 to 1.78 GHz in 4 MHz steps, at the codes nearest the four block edges 1.395, 1.400, 1.427 and 1.432 GHz, swept again from 0.9 to 1.9 GHz. It also prints the front end's power from its operating point |
 | wake | command | The code nearest 2.40 GHz by AC, then a transient of the whole macro with a -40 dBm tone from the en edge. The sequencer runs in d_cosim |
 | wake_ramp | command | The same from a 100 ns supply ramp with en tied to the supply, run beside wake |
-| powerdown | deck | The whole macro with en low and the clock running, sequencer as kit-cell transistors |
+| wake_telemetry | command | The en-edge case with `band` high and a 1.43 GHz tone, at ss_cold |
+| band_change | command | At tt by `make band-change`, outside CI: the en-edge wake in the main band with a 1.43 GHz tone, then `band` raised at 1.2 us. It prints the settling to within 1 dB of the telemetry band's AC gain, the time ready takes to fall and to rise again, all from the band edge |
+| powerdown | deck | The whole macro with en low and the clock running, sequencer as kit-cell transistors, with `band` low and then high |
 | supply | deck | bias_ref, loaded by the LNA, with en tied to the supply, on supply ramps of 20 us and 1 ms and through a 5 us dip to 0.7 V. It prints the lowest supply at which bias_ok is high on each, and the 20 us ramp's figure less the dip's as the hysteresis |
 | stability | deck | The LNA two-port from 0.1 to 10 GHz, biased by bias_ref. mu is printed only with the drain current within 30% of 3.75 mA and S21 above 0 dB |
 | startup | deck | bias_ref, loaded by the LNA, from a forced zero state on a 20 us supply ramp with en high, then en cycled. settle_ns is printed only with the final current within 30% of its design value |
 | iip3 | command | rf_front two-tone transient at the code nearest 2.43 GHz, tones 10 MHz apart at -30 dBm each |
-| model | command | Block runs of the DAC, the extracted resonator core in the RF mode, the coils and the LNA, the model fitted to them and run over every code, and the front end's AC at every code. It prints the centre error at the three codes whose model centres lie nearest 2.36, 2.43 and 2.50 GHz, and the largest in MHz over the codes whose transistor centres lie from 2.33 to 2.53 GHz |
+| model | command | Block runs of the DAC, the extracted resonator core in the RF mode, the coils, the band switches, the idle telemetry-band resonator's load on the level nets and the LNA, the model fitted to them and run over every code, and the front end's AC at every code. It prints the centre error at the three codes whose model centres lie nearest 2.36, 2.43 and 2.50 GHz, and the largest in MHz over the codes whose transistor centres lie from 2.33 to 2.53 GHz |
 | logic | command | Icarus testbench of the sequencer's RTL around a behavioural bias reference, and a reset test that counts unknown values on ready, with no corners |
 | flow | command | The kit's stock OpenROAD flow on the sequencer (flow/config.mk), routed, then timed at the slow Liberty for setup and the fast one for hold with a 5% derate, with the routing DRC and antenna violations counted, with no corners |
 
@@ -308,9 +327,9 @@ Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The 
 
 ## 9. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds no row, because every row of the specification and of the project has its bench and is met at every corner it names, and every part and fault is built. One design target beyond the rows stays open: the supply detector's static hysteresis, 12.4 mV at ss_hot and 12.9 mV at ff_hot on 400 us ramps, is under the plan's 15 mV (design note 3.19). The row on the hysteresis, which takes the 20 us ramp's trip less the dip figure, is met with 46 mV or more.
+`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds one item, a planted fault that its own row misses (below). Every row of the specification and of the project has its bench and is met at every corner it names, and every part is built. One design target beyond the rows stays open: the supply detector's static hysteresis, 12.4 mV at ss_hot and 12.9 mV at ff_hot on 400 us ramps, is under the plan's 15 mV (design note 3.19). The row on the hysteresis, which takes the 20 us ramp's trip less the dip figure, is met with 46 mV or more. The telemetry band's cells are not drawn, and the Verilog-A model and the datasheet do not cover the telemetry band yet.
 
-Five faults are planted, each a patch in tests/faults that signoff applies to a copy of the project.
+Six faults are planted, each a patch in tests/faults that signoff applies to a copy of the project, in the eight entries below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -319,6 +338,9 @@ Five faults are planted, each a patch in tests/faults that signoff applies to a 
 | dac_header | The DAC's header PMOS drawn at a tenth of its width, so the string top sags at the slow corners | model_coverage row, through the model's block runs |
 | resonator_gate_strap | The via stacks from the node_b sub-banks' gate straps to the spine left out of the resonator layout | LVS of the resonator_core configuration |
 | sequencer_early_release | The period counter started from the first release stage | logic_bench row |
+| band_select_phase | The telemetry resonator's input switch takes its gate from the main band's select net, so in the telemetry band the LNA output reaches neither resonator | net_gain_telemetry row |
+| band_select_main_input | The 2.4 GHz resonator's input switch takes its gate from the telemetry band's select net, so in the telemetry band the LNA output drives both resonators and the idle one's input is held to ground | missed by net_gain_telemetry, whose gain stays at -0.66 dB at tt (listed in signoff/pending, design note 9.11) |
+| band_select_main_input_main_band | The same patch | net_gain row, since the main band loses its input |
 
 ## 10. Documents
 
