@@ -1140,3 +1140,13 @@ were on the first-cut schematics and are kept only as history.
    fault that a telemetry row catches feeds the telemetry resonator's input
    switch from the wrong phase, which leaves the LNA output on neither
    resonator in the telemetry band (-27.7 dB at tt).
+
+9.12 Band change on transistors
+   The band_change bench (`make band-change`, tt, commit 9a9e207) wakes the
+   macro in the main band with a 1.43 GHz tone, then raises `band` at 1.2 us
+   with en high. The output came within 1 dB of the telemetry band's AC gain
+   5.2 ns after the band edge, ready fell 1.1 ns after it and rose again
+   897.9 ns after it, 892.6 ns after the gain had settled, and the tone's
+   final gain was 5.02 dB. The switches settle within a few carrier periods,
+   because both resonators share the tune net and the idle one's MOSCAPs
+   stay biased. The run took 379 CPU s. It is a make target outside CI.
