@@ -39,6 +39,21 @@ def power(corner):
     return -corner.vdd * plot["i(vdd)"][0].real * 1e3
 
 
+def best_in_band(corner, band):
+    """Highest S21 in dB of any code of the code sweep within the band's edges."""
+    plots = spice.plots(corner.folder, "sweep")
+    low, high = band.edges
+    best = -np.inf
+    for plot in plots:
+        freq = plot["frequency"].real
+        inside = (freq >= low) & (freq <= high)
+        if inside.any():
+            best = max(best, float(np.max(rf.db20(2 * plot["v(rf_out)"][inside]))))
+    if not np.isfinite(best):
+        raise MeasureError("the code sweep holds no point within the band")
+    return best
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("band", nargs="?", default="main", choices=sorted(macro.BANDS))
@@ -52,7 +67,16 @@ def main():
     print(netlist.simulation_view(corner, merged=("lna_core",), rf=("resonator_core", "resonator_low_core")))
     nodesets = macro.operating_point(corner, "tune bench, operating point", band=band)
     print(f"power_mw = {power(corner):.4f}")
-    bands, centres = macro.sweep(corner, "tune bench", nodesets, band)
+    try:
+        bands, centres = macro.sweep(corner, "tune bench", nodesets, band)
+    except MeasureError as error:
+        # No code has a passband, so there is no tuned centre. The highest S21
+        # of any code within the band bounds the gain at any centre, and is
+        # printed as the gain, so that the gain row fails with a figure.
+        print(f"* {error}")
+        print(f"gain_db = {best_in_band(corner, band):.3f}")
+        print(f"cpu_s = {spice.cpu_seconds():.1f}")
+        return
 
     # Code table
     print("* code  centre_ghz  gain_db  bw_pct")

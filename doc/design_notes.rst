@@ -1129,17 +1129,23 @@ were on the first-cut schematics and are kept only as history.
    netlist matters only in the wake bench's co-simulation, where two gated
    clock edges (47 ns at most) come before the earliest bias_ok at 72 ns.
 
-9.11 Band fault that the telemetry rows miss
-   The first planted band fault fed the main band's input switch from the
+9.11 Band fault that the telemetry rows barely catch
+   The first planted band fault feeds the main band's input switch from the
    wrong select phase. In the telemetry band both input switches then
-   conduct and the 2.4 GHz resonator's input is held to vss through 5 ohm
-   and its 35 ohm shunt switch. That costs the telemetry band only about
-   5 dB, and the telemetry gain stays at -0.66 dB at tt, above the row's
-   -3 dB. No telemetry row catches it, and it stays in the sign-off as a
-   listed miss. The main band's net_gain row catches the same patch. The
-   fault that a telemetry row catches feeds the telemetry resonator's input
-   switch from the wrong phase, which leaves the LNA output on neither
-   resonator in the telemetry band (-27.7 dB at tt).
+   conduct, and the 2.4 GHz resonator's input is held to vss through 5 ohm
+   and its 35 ohm shunt switch. That costs the telemetry band only 4.4 to
+   6.3 dB. Run by hand at tt before the wire loads were added, it left the
+   telemetry gain at -0.66 dB, above the row's -3 dB. In the sign-off run
+   of commit 3bb9fca the telemetry gain row caught it only at ss_cold and
+   ss_hot (-3.10 and -3.03 dB), by 0.1 dB or less, and -1.39 dB at tt. The
+   main band loses its input, and the main band's net_gain row reads -21.5 dB
+   at tt. In that run the tune bench stopped at ss_cold and one other corner,
+   because no code had a passband, and a run without a figure is no catch.
+   The tune bench now prints the highest in-band S21 of any code as the gain
+   when no code has a passband (-21.1 dB at ss_cold). A second planted fault
+   feeds the telemetry resonator's input switch from the wrong phase, which
+   leaves the LNA output on neither resonator in the telemetry band, and the
+   telemetry gain row reads -27.1 to -28.4 dB at every corner.
 
 9.12 Band change on transistors
    The band_change bench (`make band-change`, tt, commit 9a9e207) wakes the

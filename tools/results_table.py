@@ -24,22 +24,24 @@ def margin(spec, value):
                value - spec["min"] if "min" in spec else float("inf"))
 
 
-def table(values, *configurations):
+def table(values, *configurations, run="this run"):
     specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
     rows = list(csv.DictReader(open(values)))
-    lines = ["| Row | Figure | Limit | Worst | Corner | Status |", "|---|---|---|---|---|---|"]
+    lines = ["| Row | Figure | Limit | Worst | Corner | Status | From | Run |", "|---|---|---|---|---|---|---|---|"]
     for spec in specs:
         unit = spec.get("unit", "")
         limit = f"{bounds(spec)} {unit}".strip()
         found = [(float(row["value"]), row["where"]) for row in rows
                  if row["row"] == spec["name"] and row["value"] not in ("", "nan")]
+        source = SOURCES.get(spec["figure"].split(".")[0], MIXED)
         if not found:
-            lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | none | | open, no bench yet |")
+            lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | none | | open, no bench yet | {source} | |")
             continue
         worst = min(found, key=lambda item: margin(spec, item[0]))
         met = margin(spec, worst[0]) >= 0
         status = ("met" if met else "not met") + (", stretch" if spec.get("stretch") else "")
-        lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | {worst[0]:g} | {worst[1]} | {status} |")
+        lines.append(f"| {spec['name']} | {spec['figure']} | {limit} | {worst[0]:g} | {worst[1]} | {status} | "
+                     f"{source} | {run} |")
     return "\n".join(lines)
 
 
@@ -47,7 +49,7 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_fastpass")
 
 # Where each bench's figures come from
 SOURCES = {"model": "model", "logic": "RTL in Icarus", "flow": "routed sequencer"}
-EXTRACTED = "extracted cores"
+MIXED = "extracted cores, schematic band cells"
 
 
 def datasheet(values, *configurations):
@@ -71,7 +73,7 @@ def datasheet(values, *configurations):
         found = [(float(row["value"]), row["where"]) for row in rows
                  if row["row"] == spec["name"] and row["value"] not in ("", "nan")]
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
-        source = SOURCES.get(spec["figure"].split(".")[0], EXTRACTED)
+        source = SOURCES.get(spec["figure"].split(".")[0], MIXED)
         if found:
             worst = min(found, key=lambda item: margin(spec, item[0]))
             cells = (name, f"{bound} {unit}".strip(), f"{typical.get(spec['figure'], float('nan')):g}",
@@ -142,7 +144,7 @@ def figures(log):
     return found
 
 
-def spans(*runs):
+def spans(*runs, bench="tune"):
     """Highest and lowest code centre of every tune run, corners and samples alike.
 
     A corner that an earlier run already gave is not repeated.
@@ -151,7 +153,9 @@ def spans(*runs):
              "|---|---|---|---|"]
     seen = set()
     for run in runs:
-        for folder in sorted((Path(run) / "spec/tune").iterdir()):
+        if not (Path(run) / "spec" / bench).is_dir():
+            continue
+        for folder in sorted((Path(run) / "spec" / bench).iterdir()):
             if folder.name in seen:
                 continue
             seen.add(folder.name)
@@ -218,9 +222,13 @@ if __name__ == "__main__":
         print()
         print(wake(sys.argv[2]))
         sys.exit(0)
-    print(table(Path(sys.argv[1]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
-                ROOT / "signoff/preselector.toml"))
+    label = next((argument.split("=", 1)[1] for argument in sys.argv if argument.startswith("--run=")), "this run")
+    runs = [argument for argument in sys.argv[1:] if not argument.startswith("--run=")]
+    print(table(Path(runs[0]) / "spec/values.csv", ROOT / "signoff/preselector.limits.toml",
+                ROOT / "signoff/preselector.toml", run=label))
     print()
-    print(spans(*sys.argv[1:]))
+    print(spans(*runs))
     print()
-    print(times(sys.argv[1]))
+    print(spans(runs[0], bench="tune_telemetry"))
+    print()
+    print(times(runs[0]))

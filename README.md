@@ -327,7 +327,7 @@ Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The 
 
 ## 9. Open items
 
-`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds one item, a planted fault that its own row misses (below). Every row of the specification and of the project has its bench and is met at every corner it names, and every part is built. One design target beyond the rows stays open: the supply detector's static hysteresis, 12.4 mV at ss_hot and 12.9 mV at ff_hot on 400 us ramps, is under the plan's 15 mV (design note 3.19). The row on the hysteresis, which takes the 20 us ramp's trip less the dip figure, is met with 46 mV or more. The telemetry band's cells are not drawn, and the Verilog-A model and the datasheet do not cover the telemetry band yet.
+`signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds one item: the lna_core configuration's lna_gain row, whose bench now holds lna_band, which is not drawn yet. signoff therefore fails the row on its layout and holds it on the schematic of lna_band with lna_core extracted, where it is met. Every other row of the specification and of the project has its bench and is met at every corner it names. One design target beyond the rows stays open: the supply detector's static hysteresis, 12.4 mV at ss_hot and 12.9 mV at ff_hot on 400 us ramps, is under the plan's 15 mV (design note 3.19). The row on the hysteresis, which takes the 20 us ramp's trip less the dip figure, is met with 46 mV or more. The telemetry band's cells are not drawn, and the Verilog-A model and the datasheet do not cover the telemetry band yet.
 
 Six faults are planted, each a patch in tests/faults that signoff applies to a copy of the project, in the eight entries below.
 
@@ -339,7 +339,7 @@ Six faults are planted, each a patch in tests/faults that signoff applies to a c
 | resonator_gate_strap | The via stacks from the node_b sub-banks' gate straps to the spine left out of the resonator layout | LVS of the resonator_core configuration |
 | sequencer_early_release | The period counter started from the first release stage | logic_bench row |
 | band_select_phase | The telemetry resonator's input switch takes its gate from the main band's select net, so in the telemetry band the LNA output reaches neither resonator | net_gain_telemetry row |
-| band_select_main_input | The 2.4 GHz resonator's input switch takes its gate from the telemetry band's select net, so in the telemetry band the LNA output drives both resonators and the idle one's input is held to ground | missed by net_gain_telemetry, whose gain stays at -0.66 dB at tt (listed in signoff/pending, design note 9.11) |
+| band_select_main_input | The 2.4 GHz resonator's input switch takes its gate from the telemetry band's select net, so in the telemetry band the LNA output drives both resonators and the idle one's input is held to ground | net_gain_telemetry row, at ss_cold and ss_hot only and by 0.1 dB or less (design note 9.11) |
 | band_select_main_input_main_band | The same patch | net_gain row, since the main band loses its input |
 
 ## 10. Documents
