@@ -329,7 +329,7 @@ Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The 
 
 `signoff/pending` is the one list of what is not met or not built, and `.ci/run` prints it. It holds one item: the lna_core configuration's lna_gain row, whose bench now holds lna_band, which is not drawn yet. signoff therefore fails the row on its layout and holds it on the schematic of lna_band with lna_core extracted, where it is met. Every other row of the specification and of the project has its bench and is met at every corner it names. One design target beyond the rows stays open: the supply detector's static hysteresis, 12.4 mV at ss_hot and 12.9 mV at ff_hot on 400 us ramps, is under the plan's 15 mV (design note 3.19). The row on the hysteresis, which takes the 20 us ramp's trip less the dip figure, is met with 46 mV or more. The telemetry band's cells are not drawn, and the Verilog-A model and the datasheet do not cover the telemetry band yet.
 
-Six faults are planted, each a patch in tests/faults that signoff applies to a copy of the project, in the eight entries below.
+Seven faults are planted, each a patch in tests/faults that signoff applies to a copy of the project, in the eight entries below.
 
 | Fault | Slip | Caught by |
 |---|---|---|
