@@ -66,7 +66,10 @@ def cores(folders):
         text = path.read_text(errors="replace")
         extracted.append(all(f"* {cell}, extracted" in text for cell in ("lna_core", "resonator_core")))
     if all(extracted):
-        return "Cores extracted from layout"
+        drawn = "Cores extracted from layout"
+        if any(".subckt band_switch" in (folder / "cells.spice").read_text(errors="replace") for folder in folders):
+            drawn += ", band cells from schematics"
+        return drawn
     return "Cores from schematics" if not any(extracted) else "Cores partly from schematics"
 
 
@@ -85,11 +88,11 @@ def save(figure, path):
 # Tuning sweeps
 # ----------------------------------------------------------------------------
 
-def sweep(folder):
+def sweep(folder, band=macro.MAIN):
     """Every code's analysed AC plot of a recorded tune run, as the bench analysed it."""
     path = folder / "sweep.raw"
     try:
-        return macro.analyse_sweep(rawfile.read(path), report=lambda line: None)
+        return macro.analyse_sweep(rawfile.read(path), report=lambda line: None, band=band)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
 
@@ -98,14 +101,14 @@ def tuned_codes(centres):
     return [rf.nearest_code(centres, target) for target in TARGETS]
 
 
-def tuned_bands(folder, codes):
+def tuned_bands(folder, codes, band=macro.MAIN):
     """The tuned codes' passbands on the bench's wide grid, one plot a code in rising order."""
     path = folder / "wide.raw"
     unique = sorted(set(codes))
     plots = rawfile.read(path)
     if len(plots) != len(unique):
         raise MeasureError(f"{path}: expected {len(unique)} plots, found {len(plots)}")
-    return {code: macro.analyse(plot) for code, plot in zip(unique, plots)}
+    return {code: macro.analyse(plot, band) for code, plot in zip(unique, plots)}
 
 
 def code_label(code, bands):
@@ -128,6 +131,26 @@ def passbands(source, out):
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     footnote(figure, source, [folder])
     save(figure, out / "passbands.png")
+
+
+def telemetry_passbands(source, out):
+    band = macro.TELEMETRY
+    folder = source.bench("tune_telemetry", "tt")
+    _, centres = sweep(folder, band)
+    bands = tuned_bands(folder, [rf.nearest_code(centres, target) for target in band.targets], band)
+
+    figure, axes = plt.subplots(figsize=(WIDTH_IN, 3.6))
+    for index, (low, high) in enumerate(band.blocks):
+        axes.axvspan(low / 1e9, high / 1e9, **BAND_SHADE, label="telemetry blocks" if index == 0 else None)
+    for code in sorted(bands):
+        axes.plot(bands[code]["freq"] / 1e9, bands[code]["gain"], label=code_label(code, bands))
+    axes.set(xlabel="Frequency (GHz)", ylabel="|S21| (dB)", xlim=(0.9, 1.9), ylim=(-25, 10),
+             title="Tuned passbands of the front end, band high, tt")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=8, loc="lower center")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footnote(figure, source, [folder])
+    save(figure, out / "passbands_telemetry.png")
 
 
 def tuning(source, out):
@@ -353,6 +376,7 @@ def missing(source, band_source):
     """Every input file of the plots that is not there, so that nothing is drawn from a part of a run."""
     wanted = [(source, "tune", corner, name) for corner in CORNERS for name in ("sweep.raw", "cells.spice")]
     wanted += [(source, "tune", "tt", "wide.raw")]
+    wanted += [(source, "tune_telemetry", "tt", name) for name in ("sweep.raw", "wide.raw", "cells.spice")]
     wanted += [(band_source, "tune", "tt", name) for name in ("sweep.raw", "wide.raw", "noise_band.raw", "cells.spice")]
     wanted += [(source, "wake", corner, name) for corner in CORNERS
                for name in ("command.log", "sweep.raw", "enable.sp", "enable.raw", "cells.spice")]
@@ -378,6 +402,7 @@ def main():
     plt.rcParams.update({"font.size": 9, "axes.titlesize": 10})
 
     passbands(source, out)
+    telemetry_passbands(source, out)
     tuning(source, out)
     match_noise(band_source, out)
     wake(source, out)
