@@ -27,7 +27,7 @@ capacitors. This datasheet characterises the 2.4 GHz band, with ``band``
 low. The telemetry band's rows and figures are in the README's results.
 
 The macro runs from 1.08 to 1.32 V and from -20 to 85 C, draws about 5 mW
-when enabled and under 3.3 uA in power-down, and wakes to within 1 dB of its
+when enabled and under 3.7 uA in power-down, and wakes to within 1 dB of its
 final gain in under 400 ns. A supply detector holds ``ready`` low until the
 supply passes about 0.97 V, so en may be tied to vdd. Every MOS device is
 sg13_lv, every capacitor cap_cmim, every resistor rppd and every bipolar
@@ -242,10 +242,12 @@ figure, as defined in the table below.
 
    * - Source
      - Simulation
-   * - extracted cores
+   * - extracted cores, schematic band cells
      - ngspice with lna_core and resonator_core from the netlists that
-       signoff extracts from their layouts, and bias_ref, tune_dac and the
-       sequencer's kit cells from their SPICE netlists
+       signoff extracts from their layouts, and bias_ref, tune_dac, the
+       sequencer's kit cells and the telemetry band's cells (lna_band,
+       band_switch and resonator_low_core, with estimated wire loads) from
+       their SPICE netlists, with ``band`` low
    * - model
      - The Verilog-A model of section 8, fitted at that corner
    * - RTL in Icarus
@@ -255,7 +257,7 @@ figure, as defined in the table below.
        and fast Liberty corners with a 5% derate
 
 tools/results_table.py wrote the tables of this section and of sections 6
-and 8 from the sign-off run of commit efe1b1c made by ``.ci/run`` in a fresh
+and 8 from the sign-off run of commit 1740bb1 made by ``.ci/run`` in a fresh
 clone. The IIP3 and stretch gain rows gate nothing.
 
 .. list-table::
@@ -269,134 +271,134 @@ clone. The IIP3 and stretch gain rows gate nothing.
      - From
    * - coverage
      - <= 15 MHz
-     - 7.902
-     - 8.987
-     - ss_hot
-     - extracted cores
+     - 8.313
+     - 10.162
+     - ss_cold
+     - extracted cores, schematic band cells
    * - net_gain
      - >= -3 dB
-     - 4.945
-     - 3.655
+     - 4.896
+     - 3.761
      - ss_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - rejection_low
      - >= 10 dB
-     - 13.754
-     - 12.083
-     - ss_hot
-     - extracted cores
+     - 16.111
+     - 14.841
+     - ss_cold_fastpass
+     - extracted cores, schematic band cells
    * - rejection_high
      - >= 10 dB
-     - 14.246
-     - 11.735
+     - 13.66
+     - 11.897
      - ss_cold_fastpass
-     - extracted cores
+     - extracted cores, schematic band cells
    * - noise_figure
      - <= 7 dB
-     - 2.285
-     - 2.918
+     - 2.256
+     - 2.815
      - ss_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - input_match
      - <= -7 dB
-     - -9.126
-     - -8.948
+     - -14.582
+     - -14.276
      - ff_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - wake_time
      - <= 1000 ns
-     - 180.76
-     - 378.01
+     - 180.17
+     - 383.68
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - ready_time
      - <= 1200 ns
-     - 941.22
-     - 999.69
+     - 941.21
+     - 999.68
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - ready_order
      - >= 0 ns
-     - 729.22
-     - 590.42
+     - 729.79
+     - 584.75
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - active_power
      - <= 10 mW
-     - 4.8961
-     - 4.8961
+     - 4.8903
+     - 4.8903
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - powerdown_current
      - <= 5 uA
-     - 0.852916
-     - 3.27673
+     - 0.872056
+     - 3.60026
      - ff_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - function_typical
      - >= -3 dB
-     - 5.563
-     - 5.563
+     - 5.577
+     - 5.577
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - function
      - >= -3 dB
-     - 5.563
-     - 4.409
+     - 5.577
+     - 4.657
      - ss_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - lna_stability
      - >= 1
-     - 1.1372
-     - 1.1192
+     - 1.1263
+     - 1.1107
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_startup
      - <= 400 ns
-     - 107.564
-     - 183.833
+     - 106.61
+     - 184.521
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - coverage_mismatch
      - <= 15 MHz
-     - 7.902
-     - 8.024
-     - tt sample 5
-     - extracted cores
+     - 8.313
+     - 8.461
+     - tt sample 1
+     - extracted cores, schematic band cells
    * - net_gain_mismatch
      - >= -3 dB
-     - 4.945
-     - 4.64
+     - 4.896
+     - 4.581
      - tt sample 6
-     - extracted cores
+     - extracted cores, schematic band cells
    * - rejection_low_mismatch
      - >= 10 dB
-     - 13.754
-     - 13.689
+     - 16.111
+     - 16.044
      - tt sample 5
-     - extracted cores
+     - extracted cores, schematic band cells
    * - rejection_high_mismatch
      - >= 10 dB
-     - 14.246
-     - 13.994
-     - tt sample 6
-     - extracted cores
+     - 13.66
+     - 13.603
+     - tt sample 5
+     - extracted cores, schematic band cells
    * - bias_startup_mismatch
      - <= 400 ns
-     - 107.564
-     - 117.693
+     - 106.61
+     - 117.201
      - tt sample 5
-     - extracted cores
+     - extracted cores, schematic band cells
    * - model_agreement
      - <= 1 %
-     - 0.1793
-     - 0.1793
+     - 0.1891
+     - 0.1891
      - tt
      - model
    * - model_coverage
      - <= 15 MHz
-     - 7.677
-     - 9.596
+     - 8.13
+     - 10.004
      - ss_cold
      - model
    * - logic_bench
@@ -413,14 +415,14 @@ clone. The IIP3 and stretch gain rows gate nothing.
      - RTL in Icarus
    * - logic_setup_slack
      - >= 0 ns
-     - 2.3111
-     - 2.3111
+     - 2.0113
+     - 2.0113
      - tt
      - routed sequencer
    * - logic_hold_slack
      - >= 0 ns
-     - 0.1254
-     - 0.1254
+     - 0.1207
+     - 0.1207
      - tt
      - routed sequencer
    * - logic_route
@@ -431,100 +433,100 @@ clone. The IIP3 and stretch gain rows gate nothing.
      - routed sequencer
    * - iip3 (stretch)
      - >= -10 dBm
-     - -7.725
-     - -7.725
+     - -5.292
+     - -5.292
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - net_gain_stretch (stretch)
      - >= 3 dB
-     - 4.945
-     - 4.945
+     - 4.896
+     - 4.896
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - wake_time_ramp
      - <= 1000 ns
-     - 159.67
-     - 374.84
+     - 159.43
+     - 380.49
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - ready_time_ramp
      - <= 1200 ns
-     - 909.84
-     - 1034.58
+     - 909.83
+     - 1034.57
      - ss_cold
-     - extracted cores
+     - extracted cores, schematic band cells
    * - ready_order_ramp
      - >= 0 ns
-     - 718.92
-     - 626.85
-     - ss_hot
-     - extracted cores
+     - 719.14
+     - 615.99
+     - ss_cold_fastpass
+     - extracted cores, schematic band cells
    * - function_ramp
      - >= -3 dB
-     - 5.563
-     - 4.409
+     - 5.577
+     - 4.658
      - ss_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - model_centre_error
      - <= 5 MHz
-     - 4.232
-     - 4.232
-     - tt
+     - 4.488
+     - 4.726
+     - ss_cold
      - model
    * - bias_ok_ramp
      - >= 0.9 V
      - 0.969894
      - 0.969894
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_slow_ramp
      - >= 0.9 V
      - 0.962438
      - 0.962438
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_dip
      - >= 0.9 V
-     - 0.916165
-     - 0.916165
+     - 0.916187
+     - 0.916187
      - tt
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_ramp_trip
      - <= 1 V
      - 0.969894
-     - 0.97948
+     - 0.979481
      - ff_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_slow_ramp_trip
      - <= 1 V
      - 0.962438
      - 0.970714
      - ff_hot
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_hysteresis
      - >= 15 mV
-     - 53.7287
-     - 46.0744
+     - 53.7068
+     - 46.0242
      - ss_cold_fastpass
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_ramp_mismatch
      - 0.9 to 1 V
      - 0.969894
-     - 0.986136
+     - 0.98613
      - ff_hot sample 3
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_slow_ramp_mismatch
      - 0.9 to 1 V
      - 0.962438
      - 0.977089
      - ff_hot sample 3
-     - extracted cores
+     - extracted cores, schematic band cells
    * - bias_ok_dip_mismatch
      - >= 0.9 V
-     - 0.916165
-     - 0.909002
+     - 0.916187
+     - 0.909068
      - ss_hot sample 8
-     - extracted cores
+     - extracted cores, schematic band cells
 
 6. Wake-up timing
 -----------------
@@ -559,80 +561,80 @@ earliest ready time less the settled time.
      - Margin (ns)
    * - en edge
      - tt
-     - 17
-     - 96.200
-     - 180.755
-     - 941.223
-     - 729.218
+     - 18
+     - 96.199
+     - 180.171
+     - 941.209
+     - 729.788
    * - en edge
      - ss_cold
-     - 28
-     - 154.671
-     - 378.015
-     - 999.689
-     - 590.424
+     - 29
+     - 154.672
+     - 383.679
+     - 999.681
+     - 584.752
    * - en edge
      - ss_hot
      - 27
      - 124.667
-     - 293.662
-     - 969.689
-     - 644.777
+     - 286.427
+     - 969.677
+     - 652.000
    * - en edge
      - ff_hot
-     - 6
+     - 8
      - 71.647
-     - 91.794
-     - 916.671
-     - 793.627
+     - 91.335
+     - 916.659
+     - 794.074
    * - en edge
      - ss_cold_fastpass
-     - 17
+     - 19
      - 138.391
-     - 348.638
-     - 983.410
-     - 603.522
+     - 361.995
+     - 983.404
+     - 590.159
    * - supply ramp
      - tt
-     - 17
+     - 18
      - 64.816
-     - 159.668
-     - 909.839
-     - 718.921
+     - 159.432
+     - 909.826
+     - 719.144
    * - supply ramp
      - ss_cold
-     - 28
+     - 29
      - 189.559
-     - 374.841
-     - 1034.576
-     - 628.485
+     - 380.491
+     - 1034.568
+     - 622.827
    * - supply ramp
      - ss_hot
      - 27
-     - 92.117
-     - 279.035
-     - 937.140
-     - 626.855
+     - 92.118
+     - 272.288
+     - 937.127
+     - 633.589
    * - supply ramp
      - ff_hot
-     - 6
-     - 31.705
-     - 64.180
-     - 876.728
-     - 781.298
+     - 8
+     - 31.706
+     - 63.846
+     - 876.717
+     - 781.621
    * - supply ramp
      - ss_cold_fastpass
-     - 17
-     - 162.778
-     - 347.162
-     - 1007.791
-     - 629.379
+     - 19
+     - 162.780
+     - 360.556
+     - 1007.793
+     - 615.987
 
 .. figure:: wake.png
    :width: 640
 
    Gain envelope of a 2.40 GHz, -40 dBm tone from the en edge with bias_ok
-   and ready, at tt (code 17) and at ss_cold (code 28), the slowest corner.
+   and ready, at tt (code 18) and at ss_cold (code 29), the slowest corner.
    The dotted lines are the AC gain of the same code, and the settling and
    ready limits are marked.
 
@@ -641,12 +643,13 @@ earliest ready time less the settled time.
 
 The centre of a code is the midpoint of the two -3 dB edges of S21 around
 its peak, and the gain is S21 at that centre. Code 0 tunes highest. Over the
-32 codes the centre moves by 369 to 465 MHz at the five corners, in steps of
-at most 18 MHz between centres inside the band, so some code lies within
-10 MHz of every channel at every corner, sample and crossing, and within
-9.7 MHz at every corner combination of the sweep (design note 5.1). Every
-figure of this section comes from the tune bench with the MOSCAP fingers of
-the extracted resonator core in the kit's RF mode. The plots of this
+32 codes the centre moves by 391 to 491 MHz at the five corners, in steps of
+at most 20.3 MHz between centres inside the band, so some code lies within
+10.2 MHz of every channel at every corner and sample. Every figure of this
+section comes from the tune bench with the MOSCAP fingers of both resonator
+cores in the kit's RF mode and ``band`` low. The crossings and the sweep of
+every corner combination (design note 5.1) were last run before the
+telemetry band was added. The plots of this
 datasheet were drawn by tools/plot_datasheet.py (``make plots``) from the
 sign-off run of section 5, with the cores extracted.
 
@@ -739,6 +742,9 @@ instance parameter. It is built from the circuit's own parts:
 - The arms and the stub are inductors in series with their coil
   resistance. The taps, the cross-coupling capacitor, the port capacitances,
   the input bleed and the stub bypass complete the resonator.
+- The band switches, with `band` low, are each a series resistance between
+  two shunt admittances, and the idle telemetry-band resonator's load is
+  added to each level net's capacitance.
 - The LNA input is a series R, L and C with a shunt capacitance at rf_in. A
   transconductance acts on the voltage of the input capacitor through a
   first-order delay and drives the drawn drain network (drain coil, shunt
@@ -754,8 +760,10 @@ corner alone, with the cores extracted: the DAC's operating point at every
 code, the admittance of the extracted resonator core at 2.43 GHz, with every
 MOSCAP finger in the kit's RF mode and
 node_a and node_b biased at every code's vtune, the coil model at each
-inductance, the LNA's S-parameters and input noise from 1.8 to 3.2 GHz with
-bias_ref biasing it, and the LNA's drain network devices as they are in the
+inductance, the band switches' admittance and the idle telemetry-band
+resonator's admittance on each level net at 2.43 GHz, the LNA's
+S-parameters and input noise from 1.8 to 3.2 GHz with bias_ref biasing it
+and lna_band beside it, and the LNA's drain network devices as they are in the
 extracted netlist. The fitted values at tt, as the model bench wrote them
 into its model deck in the sign-off run of section 5, are listed below.
 
@@ -775,16 +783,22 @@ into its model deck in the sign-off run of section 5, are listed below.
      - 6.4 / 0.134, 6.0 / 0.098, 8.4 / 0.105, 11.8 / 0.090, 10.8 / 0.084
    * - Resonator node
      - 23.4 and 23.5 fF fixed
+   * - Level nets
+     - 4.16 to 4.48 pF, of which 3.12 to 3.41 pF is the idle telemetry-band
+       resonator's load
    * - Taps and cross-coupling
      - 213.8 and 213.7 fF, 109.5 fF
    * - Coils at 2.43 GHz
      - Arms 10 nH with 10.18 ohm, stub 1.04 nH with 1.06 ohm
+   * - Band switches
+     - 4.97 ohm each, with 96.1 and 55.6 fF beside the input switch and 57.5
+       and 98.0 fF beside the output switch
    * - LNA input
-     - 50.6 ohm, 9.30 nH, 0.559 pF, 69.3 fF shunt
+     - 48.0 ohm, 8.05 nH, 0.568 pF, 70.1 fF shunt
    * - LNA gain
-     - 36.8 mS with a 17.8 ps delay
+     - 35.4 mS with a 20.5 ps delay
    * - LNA noise
-     - 0.574 nV/rtHz at the input
+     - 0.569 nV/rtHz at the input
 
 The model is then run over all 32 codes, and so is the transistors' AC of
 the front end. The agreement of the model with the transistors at each
@@ -804,30 +818,30 @@ ends of the C-V law, outside that range.
      - Model coverage (MHz)
      - Transistor coverage (MHz)
    * - tt
-     - 0.1793
-     - 4.232
-     - 7.677
-     - 7.902
+     - 0.1891
+     - 4.488
+     - 8.13
+     - 8.313
    * - ss_cold
-     - 0.1498
-     - 3.798
-     - 9.596
-     - 8.669
+     - 0.1872
+     - 4.726
+     - 10.004
+     - 10.162
    * - ss_hot
-     - 0.1719
-     - 4.049
-     - 8.839
-     - 8.987
+     - 0.1679
+     - 4.244
+     - 9.257
+     - 9.296
    * - ff_hot
-     - 0.1512
-     - 3.646
-     - 7.165
-     - 7.498
+     - 0.1563
+     - 3.732
+     - 7.6
+     - 7.988
    * - ss_cold_fastpass
-     - 0.172
-     - 4.047
-     - 7.297
-     - 7.616
+     - 0.1716
+     - 4.316
+     - 7.788
+     - 8.109
 
 .. figure:: model.png
    :width: 640
@@ -916,8 +930,8 @@ rejection near the transmission zeros are only as good as that model.
 
 The kit's MOSCAP model leaves out the channel resistance in its default
 quasi-static mode, so the tune rows and the model's resonator block runs use
-the kit's RF mode (rfmode=1) on every MOSCAP finger of the extracted
-resonator core, with a fixed 40 ohm gate resistance for each finger. The
+the kit's RF mode (rfmode=1) on every MOSCAP finger of both resonator
+cores, with a fixed 40 ohm gate resistance for each finger. The
 wake, iip3, startup, powerdown and supply benches keep the default mode,
 with the drawn cores' parallel fingers merged into one device a group.
 
@@ -945,9 +959,12 @@ No bench simulates the following:
 - Noise of the macro while the sequencer clocks. ngspice has no periodic
   noise analysis and its devices are silent in transient, so the noise figure
   comes from .noise with the sequencer idle.
-- The layout of the bias reference, the DAC and the sequencer. The
-  sequencer's routed layout of the stock flow is timed and checked but is not
-  part of the macro's netlist.
+- The layout of the bias reference, the DAC, the sequencer and the
+  telemetry band's cells (lna_band, band_switch and resonator_low_core),
+  whose schematics carry estimated wire loads. The sequencer's routed layout
+  of the stock flow is timed and checked but is not part of the macro's
+  netlist.
+- The telemetry band in the Verilog-A model.
 - Mismatch beyond 8 fixed-seed samples at tt, and mismatch at the other
   corners, except the supply rows at ss_hot and ff_hot.
 

@@ -53,8 +53,9 @@ MIXED = "extracted cores, schematic band cells"
 
 
 def datasheet(values, *configurations):
-    """Electrical characteristics as an RST list-table: limit, typical at tt, worst and its corner."""
-    specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])]
+    """Electrical characteristics of the main band as an RST list-table: limit, typical at tt, worst and its corner."""
+    specs = [spec for path in configurations for spec in tomllib.loads(Path(path).read_text()).get("spec", [])
+             if not spec["name"].endswith("_telemetry") and not spec["name"].endswith("_telemetry_mismatch")]
     rows = list(csv.DictReader(open(values)))
     typical = {}
     for spec in specs:

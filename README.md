@@ -28,87 +28,115 @@ epione-select is a hard macro for the receive path of a wearable patient-monitor
            +----------------+
 ```
 
-The 2.4 GHz resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of about 8 to 11% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks of 0.25 um fingers whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 465 MHz (2.20 to 2.66 GHz at typical, with the cores extracted) in steps of at most 18 MHz between centres inside the band. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband. Every tune figure is simulated with the MOSCAP fingers in the kit's RF mode, which carries their channel loss.
+The 2.4 GHz resonator's two arms (10 nH each) and its centre stub coil set a coupling of about 0.08, so the two modes form a passband of about 8 to 11% at the tuned codes over the corners and crossings. Each resonator node carries five MOSCAP sub-banks of 0.25 um fingers whose sources and drains sit on staggered levels of the DAC string, so the 32 codes step the centre over about 490 MHz (2.20 to 2.70 GHz at typical, with the cores extracted) in steps of at most 16.6 MHz between centres inside the band at typical. A cross-coupling cmim from the resonator input to `rf_out` places a pair of transmission zeros beside the passband. Every tune figure is simulated with the MOSCAP fingers in the kit's RF mode, which carries their channel loss.
 
-The telemetry-band resonator is the same T shape scaled to 1.41 GHz. Its nodes carry three copies of each 2.4 GHz sub-bank on the same five DAC levels, so its fractional span matches the first one's (1.29 to 1.53 GHz at typical), and its coils are modelled with a Q of 15 at 1.41 GHz. Its 0.60 pF taps and 3.6 nH stub give a passband of 14 to 17%, which loses less than a 10% band would with these coils, and a 218 fF cross-coupling places its zeros near 1.13 and 1.75 GHz. Its 8 pF stub bypass series-resonates with the stub coil at 0.94 GHz, well below the band. Each of the four series band switches is a 120 um NMOS of about 5 ohm, and shunt switches hold the idle resonator's ports at ground. With `band` high, lna_band adds 0.80 pF from the gate loop to the source, 0.72 pF on the drain tank and 0.65 pF beside the output match capacitor, each through an NMOS switch.
+The telemetry-band resonator is the same T shape scaled to 1.41 GHz. Its nodes carry three copies of each 2.4 GHz sub-bank on the same five DAC levels, so its fractional span matches the first one's (1.29 to 1.53 GHz at typical), and its coils are modelled with a Q of 15 at 1.41 GHz. Its 0.60 pF taps and 3.6 nH stub give a passband of 13 to 17%, which loses less than a 10% band would with these coils, and a 218 fF cross-coupling places its zeros near 1.13 and 1.75 GHz. Its 8 pF stub bypass series-resonates with the stub coil at 0.94 GHz, well below the band. Each of the four series band switches is a 120 um NMOS of about 5 ohm, and shunt switches hold the idle resonator's ports at ground. With `band` high, lna_band adds 0.80 pF from the gate loop to the source, 0.72 pF on the drain tank and 0.65 pF beside the output match capacitor, each through an NMOS switch.
 
 ## 2. Results
 
-The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code and the supply detector, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). Every figure comes from the sign-off run of commit efe1b1c made by `.ci/run` in a fresh clone on 2026-12-21, in which every configuration ended in SIGNOFF PASS and the five planted faults were caught. The transistor rows were simulated with lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac and the sequencer's kit cells from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of the extracted resonator core in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. Later commits change only documents, plots, tools/results_table.py, a comment in benches/hbt_spread.toml, the typical run's list of benches in the Makefile, which `make check` does not use, and the comment and stated reason of the supply mismatch rows in signoff/preselector.toml, which change no figure.
+The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code, the supply detector and the telemetry band, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). The 2.4 GHz rows run with `band` low, and the rows whose names end in `_telemetry` with `band` high. Every figure comes from the sign-off run of commit 1740bb1 made by `.ci/run` in a fresh clone on 2026-12-21 (CI 1740bb1 in the Run column), in which the preselector and resonator_core configurations ended in SIGNOFF PASS with every planted fault caught, and lna_core in SIGNOFF OPEN on its one pending row (section 9). The From column says how the cells were simulated. The transistor rows had lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac, the sequencer's kit cells and the telemetry band's cells (lna_band, band_switch and resonator_low_core, with estimated wire loads) from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of both resonator cores in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. The design target of a 0 dB net gain in the telemetry band at tt, which is not a row, is met with 4.13 dB. Later commits change only documents, plots and tools/plot_datasheet.py, which change no figure.
 
-| Row | Figure | Limit | Worst | Corner | Status |
-|---|---|---|---|---|---|
-| coverage | tune.coverage_mhz | at most 15 MHz | 8.987 | ss_hot | met |
-| net_gain | tune.gain_db | at least -3 dB | 3.655 | ss_hot | met |
-| rejection_low | tune.rej_low_db | at least 10 dB | 12.083 | ss_hot | met |
-| rejection_high | tune.rej_high_db | at least 10 dB | 11.735 | ss_cold_fastpass | met |
-| noise_figure | tune.nf_db | at most 7 dB | 2.918 | ss_hot | met |
-| input_match | tune.s11_db | at most -7 dB | -8.948 | ff_hot | met |
-| wake_time | wake.settle_ns | at most 1000 ns | 378.01 | ss_cold | met |
-| ready_time | wake.ready_ns | at most 1200 ns | 999.69 | ss_cold | met |
-| ready_order | wake.ready_margin_ns | at least 0 ns | 590.42 | ss_cold | met |
-| active_power | wake.power_mw | at most 10 mW | 4.8961 | tt | met |
-| powerdown_current | powerdown.idd_ua | at most 5 uA | 3.27673 | ff_hot | met |
-| function_typical | wake.tone_gain_db | at least -3 dB | 5.563 | tt | met |
-| function | wake.tone_gain_db | at least -3 dB | 4.409 | ss_hot | met |
-| lna_stability | stability.mu_min | at least 1.0 | 1.1192 | ss_cold | met |
-| bias_startup | startup.settle_ns | at most 400 ns | 183.833 | ss_cold | met |
-| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 8.024 | tt sample 5 | met |
-| net_gain_mismatch | tune.gain_db | at least -3 dB | 4.64 | tt sample 6 | met |
-| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 13.689 | tt sample 5 | met |
-| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 13.994 | tt sample 6 | met |
-| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 117.693 | tt sample 5 | met |
-| model_agreement | model.fc_error_pct | at most 1 % | 0.1793 | tt | met |
-| model_coverage | model.coverage_mhz | at most 15 MHz | 9.596 | ss_cold | met |
-| logic_bench | logic.failures | at most 0 | 0 | tt | met |
-| logic_reset | logic.unknown_outputs | at most 0 | 0 | tt | met |
-| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 2.3111 | tt | met |
-| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1254 | tt | met |
-| logic_route | flow.violations | at most 0 | 0 | tt | met |
-| iip3 | iip3.iip3_dbm | at least -10 dBm | -7.725 | tt | met, stretch |
-| net_gain_stretch | tune.gain_db | at least 3 dB | 4.945 | tt | met, stretch |
-| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 374.84 | ss_cold | met |
-| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1034.58 | ss_cold | met |
-| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 626.85 | ss_hot | met |
-| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 4.409 | ss_hot | met |
-| model_centre_error | model.centre_error_mhz | at most 5 MHz | 4.232 | tt | met |
-| bias_ok_ramp | supply.ramp_20us_v | at least 0.9 V | 0.969894 | tt | met |
-| bias_ok_slow_ramp | supply.ramp_1ms_v | at least 0.9 V | 0.962438 | tt | met |
-| bias_ok_dip | supply.dip_v | at least 0.9 V | 0.916165 | tt | met |
-| bias_ok_ramp_trip | supply.ramp_20us_v | at most 1.0 V | 0.97948 | ff_hot | met |
-| bias_ok_slow_ramp_trip | supply.ramp_1ms_v | at most 1.0 V | 0.970714 | ff_hot | met |
-| bias_ok_hysteresis | supply.hysteresis_mv | at least 15 mV | 46.0744 | ss_cold_fastpass | met |
-| bias_ok_ramp_mismatch | supply.ramp_20us_v | from 0.9 to 1.0 V | 0.986136 | ff_hot sample 3 | met |
-| bias_ok_slow_ramp_mismatch | supply.ramp_1ms_v | from 0.9 to 1.0 V | 0.977089 | ff_hot sample 3 | met |
-| bias_ok_dip_mismatch | supply.dip_v | at least 0.9 V | 0.909002 | ss_hot sample 8 | met |
+| Row | Figure | Limit | Worst | Corner | Status | From | Run |
+|---|---|---|---|---|---|---|---|
+| coverage | tune.coverage_mhz | at most 15 MHz | 10.162 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| net_gain | tune.gain_db | at least -3 dB | 3.761 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| rejection_low | tune.rej_low_db | at least 10 dB | 14.841 | ss_cold_fastpass | met | extracted cores, schematic band cells | CI 1740bb1 |
+| rejection_high | tune.rej_high_db | at least 10 dB | 11.897 | ss_cold_fastpass | met | extracted cores, schematic band cells | CI 1740bb1 |
+| noise_figure | tune.nf_db | at most 7 dB | 2.815 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| input_match | tune.s11_db | at most -7 dB | -14.276 | ff_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| wake_time | wake.settle_ns | at most 1000 ns | 383.68 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| ready_time | wake.ready_ns | at most 1200 ns | 999.68 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| ready_order | wake.ready_margin_ns | at least 0 ns | 584.75 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| active_power | wake.power_mw | at most 10 mW | 4.8903 | tt | met | extracted cores, schematic band cells | CI 1740bb1 |
+| powerdown_current | powerdown.idd_ua | at most 5 uA | 3.60026 | ff_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| function_typical | wake.tone_gain_db | at least -3 dB | 5.577 | tt | met | extracted cores, schematic band cells | CI 1740bb1 |
+| function | wake.tone_gain_db | at least -3 dB | 4.657 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| lna_stability | stability.mu_min | at least 1.0 | 1.1107 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_startup | startup.settle_ns | at most 400 ns | 184.521 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| coverage_mismatch | tune.coverage_mhz | at most 15 MHz | 8.461 | tt sample 1 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| net_gain_mismatch | tune.gain_db | at least -3 dB | 4.581 | tt sample 6 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| rejection_low_mismatch | tune.rej_low_db | at least 10 dB | 16.044 | tt sample 5 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| rejection_high_mismatch | tune.rej_high_db | at least 10 dB | 13.603 | tt sample 5 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_startup_mismatch | startup.settle_ns | at most 400 ns | 117.201 | tt sample 5 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| model_agreement | model.fc_error_pct | at most 1 % | 0.1891 | tt | met | model | CI 1740bb1 |
+| model_coverage | model.coverage_mhz | at most 15 MHz | 10.004 | ss_cold | met | model | CI 1740bb1 |
+| logic_bench | logic.failures | at most 0 | 0 | tt | met | RTL in Icarus | CI 1740bb1 |
+| logic_reset | logic.unknown_outputs | at most 0 | 0 | tt | met | RTL in Icarus | CI 1740bb1 |
+| logic_setup_slack | flow.setup_slack_ns | at least 0 ns | 2.0113 | tt | met | routed sequencer | CI 1740bb1 |
+| logic_hold_slack | flow.hold_slack_ns | at least 0 ns | 0.1207 | tt | met | routed sequencer | CI 1740bb1 |
+| logic_route | flow.violations | at most 0 | 0 | tt | met | routed sequencer | CI 1740bb1 |
+| iip3 | iip3.iip3_dbm | at least -10 dBm | -5.292 | tt | met, stretch | extracted cores, schematic band cells | CI 1740bb1 |
+| net_gain_stretch | tune.gain_db | at least 3 dB | 4.896 | tt | met, stretch | extracted cores, schematic band cells | CI 1740bb1 |
+| wake_time_ramp | wake_ramp.settle_ns | at most 1000 ns | 380.49 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| ready_time_ramp | wake_ramp.ready_ns | at most 1200 ns | 1034.57 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| ready_order_ramp | wake_ramp.ready_margin_ns | at least 0 ns | 615.99 | ss_cold_fastpass | met | extracted cores, schematic band cells | CI 1740bb1 |
+| function_ramp | wake_ramp.tone_gain_db | at least -3 dB | 4.658 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| model_centre_error | model.centre_error_mhz | at most 5 MHz | 4.726 | ss_cold | met | model | CI 1740bb1 |
+| bias_ok_ramp | supply.ramp_20us_v | at least 0.9 V | 0.969894 | tt | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_slow_ramp | supply.ramp_1ms_v | at least 0.9 V | 0.962438 | tt | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_dip | supply.dip_v | at least 0.9 V | 0.916187 | tt | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_ramp_trip | supply.ramp_20us_v | at most 1.0 V | 0.979481 | ff_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_slow_ramp_trip | supply.ramp_1ms_v | at most 1.0 V | 0.970714 | ff_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_hysteresis | supply.hysteresis_mv | at least 15 mV | 46.0242 | ss_cold_fastpass | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_ramp_mismatch | supply.ramp_20us_v | from 0.9 to 1.0 V | 0.98613 | ff_hot sample 3 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_slow_ramp_mismatch | supply.ramp_1ms_v | from 0.9 to 1.0 V | 0.977089 | ff_hot sample 3 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| bias_ok_dip_mismatch | supply.dip_v | at least 0.9 V | 0.909068 | ss_hot sample 8 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| coverage_telemetry | tune_telemetry.coverage_mhz | at most 15 MHz | 4.614 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| coverage_telemetry_mismatch | tune_telemetry.coverage_mhz | at most 15 MHz | 3.751 | tt sample 8 | met | extracted cores, schematic band cells | CI 1740bb1 |
+| net_gain_telemetry | tune_telemetry.gain_db | at least -3 dB | 2.31 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| rejection_low_telemetry | tune_telemetry.rej_low_db | at least 10 dB | 16.101 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| rejection_high_telemetry | tune_telemetry.rej_high_db | at least 10 dB | 14.896 | ff_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| noise_figure_telemetry | tune_telemetry.nf_db | at most 7 dB | 3.804 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| input_match_telemetry | tune_telemetry.s11_db | at most -7 dB | -8.983 | ss_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| active_power_telemetry | tune_telemetry.power_mw | at most 10 mW | 4.8902 | tt | met | extracted cores, schematic band cells | CI 1740bb1 |
+| powerdown_current_telemetry | powerdown.idd_telemetry_ua | at most 5 uA | 3.65176 | ff_hot | met | extracted cores, schematic band cells | CI 1740bb1 |
+| wake_time_telemetry | wake_telemetry.settle_ns | at most 1000 ns | 391.59 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| ready_time_telemetry | wake_telemetry.ready_ns | at most 1200 ns | 999.71 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
+| ready_order_telemetry | wake_telemetry.ready_margin_ns | at least 0 ns | 576.88 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
 
-The highest and lowest code centres of every corner, sample and crossing are given below. The corners and samples come from the same run, and the crossings from `make crossings` at commit efe1b1c. The lowest highest-centre is 2.5304 GHz (ff_hot) and the highest lowest-centre 2.3285 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 30 MHz to spare at either end. Over the 32 corner combinations of `make sweep` that push the span's ends they are 2.5258 and 2.3296 GHz (design note 5.1).
+With `band` low, the highest and lowest code centres of every corner and sample of the same run are given below. The lowest highest-centre is 2.5587 GHz (ff_hot) and the highest lowest-centre 2.3352 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 24 MHz to spare at either end. `make sweep` was last run at commit 376034f, before the telemetry band, and its figures (design note 5.1) describe that design.
 
 | Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |
 |---|---|---|---|
-| ff_hot | 2.1184 | 2.5304 | 31.2 |
-| ss_cold | 2.3285 | 2.7700 | 19.6 |
-| ss_cold_fastpass | 2.2199 | 2.5887 | 15.2 |
-| ss_hot | 2.3110 | 2.7685 | 18.0 |
-| tt | 2.1988 | 2.6640 | 15.8 |
-| tt sample 1 | 2.1998 | 2.6652 | 16.0 |
-| tt sample 2 | 2.1995 | 2.6648 | 16.0 |
-| tt sample 3 | 2.1993 | 2.6642 | 15.8 |
-| tt sample 4 | 2.1997 | 2.6637 | 15.8 |
-| tt sample 5 | 2.1975 | 2.6647 | 16.0 |
-| tt sample 6 | 2.1988 | 2.6623 | 15.8 |
-| tt sample 7 | 2.1997 | 2.6653 | 15.7 |
-| tt sample 8 | 2.2010 | 2.6642 | 15.8 |
-| ff_cold | 2.1087 | 2.5665 | 19.9 |
-| ff_hot_lv | 2.1390 | 2.5497 | 13.9 |
-| ff_hot_slowpass | 2.2128 | 2.6981 | 17.3 |
-| ss_cold_hv | 2.2620 | 2.7730 | 18.1 |
+| ff_hot | 2.1238 | 2.5587 | 16.0 |
+| ss_cold | 2.3352 | 2.7965 | 20.3 |
+| ss_cold_fastpass | 2.2307 | 2.6222 | 16.2 |
+| ss_hot | 2.3182 | 2.7926 | 18.6 |
+| tt | 2.2042 | 2.6951 | 16.6 |
+| tt sample 1 | 2.2056 | 2.6962 | 16.9 |
+| tt sample 2 | 2.2036 | 2.6942 | 16.6 |
+| tt sample 3 | 2.2059 | 2.6951 | 16.5 |
+| tt sample 4 | 2.2041 | 2.6951 | 16.9 |
+| tt sample 5 | 2.2035 | 2.6961 | 16.8 |
+| tt sample 6 | 2.2059 | 2.6950 | 16.4 |
+| tt sample 7 | 2.2027 | 2.6955 | 16.8 |
+| tt sample 8 | 2.2044 | 2.6939 | 16.5 |
 
-Beyond the rows, the design holds margins under the RF mode at every corner, sample and crossing: rejection of at least 11.5 dB on both sides (worst 11.74 dB, upper, at ss_cold_fastpass), coverage of at most 12 MHz (worst 9.05 MHz at ss_cold_hv), net gain of at least 3 dB (worst 3.23 dB at ff_hot_slowpass), and the span's ends given above. The passband is 8 to 11% wide at the tuned codes. The kit's default MOS mode, which the wake benches keep, leaves out the MOSCAPs' channel resistance (design notes 2.8 and 2.9).
+With `band` high, the highest and lowest code centres of every corner and sample of the same run are given below. The blocks need codes from 1.395 to 1.432 GHz, and the span passes both ends with at least 20 MHz to spare at every corner and sample (1.3694 GHz at the low end at ss_cold, 1.4528 GHz at the top at ff_hot).
 
-The passbands of the three tuned codes at tt and the centre of every code at each corner are plotted below, from the same sign-off run with the cores extracted, by tools/plot_datasheet.py (`make plots`). The datasheet has these and the match, noise, wake-up and model plots.
+| Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |
+|---|---|---|---|
+| ff_hot | 1.2433 | 1.4528 | 7.4 |
+| ss_cold | 1.3694 | 1.5909 | 9.1 |
+| ss_cold_fastpass | 1.2987 | 1.4832 | 7.5 |
+| ss_hot | 1.3616 | 1.5927 | 9.2 |
+| tt | 1.2931 | 1.5267 | 8.0 |
+| tt sample 1 | 1.2931 | 1.5267 | 8.0 |
+| tt sample 2 | 1.2929 | 1.5266 | 8.0 |
+| tt sample 3 | 1.2932 | 1.5263 | 7.9 |
+| tt sample 4 | 1.2922 | 1.5265 | 8.1 |
+| tt sample 5 | 1.2916 | 1.5264 | 8.1 |
+| tt sample 6 | 1.2932 | 1.5264 | 8.0 |
+| tt sample 7 | 1.2927 | 1.5268 | 8.1 |
+| tt sample 8 | 1.2925 | 1.5262 | 8.0 |
+
+Beyond the rows, the 2.4 GHz band holds margins under the RF mode at every corner and sample of that run: rejection of at least 11.8 dB on both sides (worst 11.90 dB, upper, at ss_cold_fastpass), coverage of at most 10.2 MHz (ss_cold), net gain of at least 3.7 dB (3.76 dB at ss_hot), and the span's ends given above. The passband is 8 to 11% wide at the tuned codes. The telemetry band holds a net gain of at least 2.3 dB, rejection of at least 14.8 dB, a noise figure of at most 3.9 dB and an S11 of at most -8.9 dB at every corner. The kit's default MOS mode, which the wake benches keep, leaves out the MOSCAPs' channel resistance (design notes 2.8 and 2.9).
+
+The passbands of the tuned codes at tt in both bands and the centre of every code at each corner in the 2.4 GHz band are plotted below, from the same sign-off run with the cores extracted and the band cells from their schematics, by tools/plot_datasheet.py (`make plots`). The datasheet has the 2.4 GHz plots and the match, noise, wake-up and model plots.
 
 ![Tuned passbands](doc/passbands.png)
+
+![Tuned passbands in the telemetry band](doc/passbands_telemetry.png)
 
 ![Centre frequency by code](doc/tuning.png)
 
@@ -171,11 +199,11 @@ The sequencer is synthesised by Yosys (synth/wake_sequencer.tcl) to the kit's st
 
 The LNA core and the resonator core are each drawn by one Magic Tcl script (layout/lna_core.tcl, layout/resonator_core.tcl) from the kit's device generators. `make layout` writes their GDS to build/layout, and layout/extblock.py then adds the EXTBlock layer over the rppd bodies, which Magic does not write. The coils stay outside the drawn cells, because Magic extracts no inductance. Each core has a configuration of kind analog with one row of the project's own, and the main configuration simulates the netlist that signoff extracts from its layout in place of its schematic. The schematics of the two cores carry no estimated wire loads, since their layouts exist.
 
-The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit efe1b1c (section 7).
+The two cores are summarised below, from the sign-off runs of their own configurations in the CI run of commit 1740bb1 (section 7). The lna_core configuration's row now runs the LNA with lna_band beside the extracted core, and lna_band is not drawn, so signoff holds that row on lna_band's schematic and lists it as open.
 
 | Cell | Size | Extracted devices | Matching | Own row, worst figure | DRC and LVS |
 |---|---|---|---|---|---|
-| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.25 dB at ff_hot | zero errors, match |
+| lna_core | 147.1 x 76.2 um | 155 MOS (every finger of M1 and M2 on its own), 4 rppd, 5 cmim | M1 in three blocks of 25 fingers with the replica's two fingers between them, M2 likewise with the replica cascode | S21 of the LNA alone at 2.43 GHz at least 13 dB: 13.22 dB at ff_hot, lna_band from its schematic | zero errors, match |
 | resonator_core | 113.8 x 238.5 um | 50 MOS fingers, 19 cmim, 2 rppd | node_a and node_b sub-banks and their level nets mirrored about the centre line | insertion loss at code 16 at most 9 dB: 8.57 dB at ff_hot | zero errors, match |
 
 The LNA's source and drain bands carry Metal3 to Metal5 on continuous via fields, with TopMetal1 on the source strap and at the drain landing, and every finger column has two stacked Via1 and Via2 cuts. Every strap and via field on the DC path stays within the densities of the kit's technology LEF at 4.38 mA, the highest LNA current of any corner (design note 1.11). Extraction is capacitance only, so about 6 to 10 ohm of wiring left in the gate path and under 1 ohm in the source path are in no figure. By hand they add 0.3 to 0.5 dB to the noise figure (design note 1.13).
@@ -218,87 +246,101 @@ Block benches that carry no rows are kept for design: `signoff sim signoff/prese
 
 ## 7. Run times
 
-The command benches print their own CPU time, and the stability deck's time is the wall time of its single-core run. All are from the sign-off run of commit efe1b1c, in which signoff ran up to ten runs side by side on eight cores. `.ci/run` took 1302 s (21 minutes 42 seconds) of wall time and 7502 CPU s (125 minutes) in all, by its own accounting, of which the preselector configuration took 1090 s for the rows and 132 s for its four planted faults, and the two drawn cores about half a minute each.
+The command benches print their own CPU time, and the stability deck's time is the wall time of its single-core run. All are from the sign-off run of commit 1740bb1, in which signoff ran up to ten runs side by side on eight cores. `.ci/run` took 1089 s (18 minutes 9 seconds) of wall time and 6794 CPU s (113 minutes) in all, by its own accounting, of which the preselector configuration took 845 s for the rows and 190 s for its seven planted faults, and the two drawn cores about half a minute each.
 
 | Bench | Corner | Seconds | Kind |
 |---|---|---|---|
-| flow | tt | 71.6 | CPU |
-| iip3 | tt | 145.3 | CPU |
+| flow | tt | 53.1 | CPU |
+| iip3 | tt | 121.0 | CPU |
 | logic | tt | 0.2 | CPU |
-| model | ff_hot | 49.0 | CPU |
-| model | ss_cold | 49.0 | CPU |
-| model | ss_cold_fastpass | 51.6 | CPU |
-| model | ss_hot | 50.0 | CPU |
-| model | tt | 49.7 | CPU |
-| powerdown | ff_hot | 46.2 | CPU |
-| powerdown | ss_cold | 44.4 | CPU |
-| powerdown | ss_cold_fastpass | 43.1 | CPU |
-| powerdown | ss_hot | 44.2 | CPU |
-| powerdown | tt | 42.3 | CPU |
-| stability | ff_hot | 25 | wall |
-| stability | ss_cold | 26 | wall |
-| stability | ss_cold_fastpass | 25 | wall |
-| stability | ss_hot | 25 | wall |
-| stability | tt | 25 | wall |
-| startup | ff_hot | 21.5 | CPU |
-| startup | ss_cold | 22.9 | CPU |
-| startup | ss_cold_fastpass | 21.2 | CPU |
-| startup | ss_hot | 21.2 | CPU |
-| startup | tt | 19.7 | CPU |
-| startup | tt_sample_1 | 20.1 | CPU |
-| startup | tt_sample_2 | 19.5 | CPU |
-| startup | tt_sample_3 | 19.2 | CPU |
-| startup | tt_sample_4 | 18.9 | CPU |
-| startup | tt_sample_5 | 21.7 | CPU |
-| startup | tt_sample_6 | 19.2 | CPU |
-| startup | tt_sample_7 | 21.1 | CPU |
-| startup | tt_sample_8 | 20.5 | CPU |
-| supply | ff_hot | 10.6 | CPU |
-| supply | ff_hot_sample_1 | 9.1 | CPU |
-| supply | ff_hot_sample_2 | 9.0 | CPU |
-| supply | ff_hot_sample_3 | 8.9 | CPU |
-| supply | ff_hot_sample_4 | 9.4 | CPU |
-| supply | ff_hot_sample_5 | 8.7 | CPU |
-| supply | ff_hot_sample_6 | 7.9 | CPU |
-| supply | ff_hot_sample_7 | 8.7 | CPU |
-| supply | ff_hot_sample_8 | 9.3 | CPU |
-| supply | ss_cold | 10.0 | CPU |
-| supply | ss_cold_fastpass | 10.0 | CPU |
-| supply | ss_hot | 10.5 | CPU |
-| supply | ss_hot_sample_1 | 10.0 | CPU |
-| supply | ss_hot_sample_2 | 10.2 | CPU |
-| supply | ss_hot_sample_3 | 8.8 | CPU |
-| supply | ss_hot_sample_4 | 10.0 | CPU |
-| supply | ss_hot_sample_5 | 8.7 | CPU |
-| supply | ss_hot_sample_6 | 10.3 | CPU |
-| supply | ss_hot_sample_7 | 10.2 | CPU |
-| supply | ss_hot_sample_8 | 8.9 | CPU |
-| supply | tt | 9.3 | CPU |
-| tune | ff_hot | 32.0 | CPU |
-| tune | ss_cold | 34.3 | CPU |
-| tune | ss_cold_fastpass | 34.9 | CPU |
-| tune | ss_hot | 33.8 | CPU |
-| tune | tt | 32.8 | CPU |
-| tune | tt_sample_1 | 26.8 | CPU |
-| tune | tt_sample_2 | 26.5 | CPU |
-| tune | tt_sample_3 | 25.4 | CPU |
-| tune | tt_sample_4 | 25.6 | CPU |
-| tune | tt_sample_5 | 25.9 | CPU |
-| tune | tt_sample_6 | 25.8 | CPU |
-| tune | tt_sample_7 | 26.6 | CPU |
-| tune | tt_sample_8 | 25.1 | CPU |
-| wake | ff_hot | 522.7 | CPU |
-| wake | ss_cold | 504.2 | CPU |
-| wake | ss_cold_fastpass | 522.5 | CPU |
-| wake | ss_hot | 486.6 | CPU |
-| wake | tt | 519.0 | CPU |
-| wake_ramp | ff_hot | 562.2 | CPU |
-| wake_ramp | ss_cold | 535.9 | CPU |
-| wake_ramp | ss_cold_fastpass | 566.4 | CPU |
-| wake_ramp | ss_hot | 527.4 | CPU |
-| wake_ramp | tt | 548.1 | CPU |
+| model | ff_hot | 35.7 | CPU |
+| model | ss_cold | 35.8 | CPU |
+| model | ss_cold_fastpass | 35.8 | CPU |
+| model | ss_hot | 36.7 | CPU |
+| model | tt | 34.8 | CPU |
+| powerdown | ff_hot | 54.6 | CPU |
+| powerdown | ss_cold | 53.6 | CPU |
+| powerdown | ss_cold_fastpass | 53.1 | CPU |
+| powerdown | ss_hot | 54.7 | CPU |
+| powerdown | tt | 49.7 | CPU |
+| stability | ff_hot | 16 | wall |
+| stability | ss_cold | 16 | wall |
+| stability | ss_cold_fastpass | 17 | wall |
+| stability | ss_hot | 16 | wall |
+| stability | tt | 16 | wall |
+| startup | ff_hot | 15.9 | CPU |
+| startup | ss_cold | 15.5 | CPU |
+| startup | ss_cold_fastpass | 15.5 | CPU |
+| startup | ss_hot | 15.0 | CPU |
+| startup | tt | 15.4 | CPU |
+| startup | tt_sample_1 | 14.8 | CPU |
+| startup | tt_sample_2 | 15.7 | CPU |
+| startup | tt_sample_3 | 15.3 | CPU |
+| startup | tt_sample_4 | 14.8 | CPU |
+| startup | tt_sample_5 | 14.6 | CPU |
+| startup | tt_sample_6 | 15.1 | CPU |
+| startup | tt_sample_7 | 14.5 | CPU |
+| startup | tt_sample_8 | 14.9 | CPU |
+| supply | ff_hot | 6.1 | CPU |
+| supply | ff_hot_sample_1 | 6.4 | CPU |
+| supply | ff_hot_sample_2 | 7.1 | CPU |
+| supply | ff_hot_sample_3 | 6.2 | CPU |
+| supply | ff_hot_sample_4 | 6.2 | CPU |
+| supply | ff_hot_sample_5 | 6.4 | CPU |
+| supply | ff_hot_sample_6 | 6.5 | CPU |
+| supply | ff_hot_sample_7 | 6.4 | CPU |
+| supply | ff_hot_sample_8 | 6.3 | CPU |
+| supply | ss_cold | 6.3 | CPU |
+| supply | ss_cold_fastpass | 6.2 | CPU |
+| supply | ss_hot | 5.9 | CPU |
+| supply | ss_hot_sample_1 | 6.1 | CPU |
+| supply | ss_hot_sample_2 | 5.9 | CPU |
+| supply | ss_hot_sample_3 | 6.0 | CPU |
+| supply | ss_hot_sample_4 | 6.0 | CPU |
+| supply | ss_hot_sample_5 | 5.8 | CPU |
+| supply | ss_hot_sample_6 | 5.9 | CPU |
+| supply | ss_hot_sample_7 | 6.1 | CPU |
+| supply | ss_hot_sample_8 | 6.0 | CPU |
+| supply | tt | 6.1 | CPU |
+| tune | ff_hot | 27.8 | CPU |
+| tune | ss_cold | 29.7 | CPU |
+| tune | ss_cold_fastpass | 29.8 | CPU |
+| tune | ss_hot | 28.2 | CPU |
+| tune | tt | 27.7 | CPU |
+| tune | tt_sample_1 | 27.4 | CPU |
+| tune | tt_sample_2 | 27.2 | CPU |
+| tune | tt_sample_3 | 26.0 | CPU |
+| tune | tt_sample_4 | 26.5 | CPU |
+| tune | tt_sample_5 | 26.3 | CPU |
+| tune | tt_sample_6 | 26.0 | CPU |
+| tune | tt_sample_7 | 25.2 | CPU |
+| tune | tt_sample_8 | 25.7 | CPU |
+| tune_telemetry | ff_hot | 29.7 | CPU |
+| tune_telemetry | ss_cold | 28.8 | CPU |
+| tune_telemetry | ss_cold_fastpass | 30.3 | CPU |
+| tune_telemetry | ss_hot | 29.2 | CPU |
+| tune_telemetry | tt | 28.3 | CPU |
+| tune_telemetry | tt_sample_1 | 30.3 | CPU |
+| tune_telemetry | tt_sample_2 | 29.7 | CPU |
+| tune_telemetry | tt_sample_3 | 28.5 | CPU |
+| tune_telemetry | tt_sample_4 | 28.0 | CPU |
+| tune_telemetry | tt_sample_5 | 28.0 | CPU |
+| tune_telemetry | tt_sample_6 | 27.7 | CPU |
+| tune_telemetry | tt_sample_7 | 27.9 | CPU |
+| tune_telemetry | tt_sample_8 | 27.0 | CPU |
+| wake | ff_hot | 400.4 | CPU |
+| wake | ss_cold | 399.9 | CPU |
+| wake | ss_cold_fastpass | 400.4 | CPU |
+| wake | ss_hot | 401.9 | CPU |
+| wake | tt | 398.7 | CPU |
+| wake_ramp | ff_hot | 409.9 | CPU |
+| wake_ramp | ss_cold | 407.0 | CPU |
+| wake_ramp | ss_cold_fastpass | 386.7 | CPU |
+| wake_ramp | ss_hot | 397.8 | CPU |
+| wake_ramp | tt | 401.7 | CPU |
+| wake_telemetry | ss_cold | 218.3 | CPU |
 
-CI is within its aims of 30 minutes and 180 CPU minutes in this run, on a machine that ran nothing else. The wake transients set the wall time, and signoff runs two jobs more than cores so that the ten of them share one wave. Each wake case took 487 to 566 CPU s after the drawn cores' parallel fingers were merged (design notes 4.4 and 4.5), so the two cases of a corner took 1014 to 1089 s against the plan's 600 s for both. The earlier run of commit 1f2b79a, which shared its machine with other work, took 799 to 859 s a case and 31 minutes in all. The tune bench took 32 to 35 s, the model bench 49 to 52 s, startup 20 to 23 s, powerdown 42 to 46 s, supply 9 to 11 s and iip3 145 s. Against the plan's budgets, wake, iip3 and the flow bench (72 s) are over, and the rest are within.
+CI is within its aims of 30 minutes and 180 CPU minutes in this run, on a machine that ran nothing else, with the telemetry band's benches inside it. The wake transients set the wall time, and signoff runs two jobs more than cores so that the eleven of them share about one wave. Each wake case took 387 to 410 CPU s after the drawn cores' parallel fingers were merged and the transient kept only the vectors it writes (design notes 4.4, 4.5 and 9.8), so the two cases of a corner took 786 to 810 s against the plan's 600 s for both, and the telemetry-band wake at ss_cold took 218 s. The tune bench took 25 to 30 s, tune_telemetry 27 to 30 s, the model bench 35 to 37 s, startup 15 to 16 s, powerdown 50 to 55 s (two transients, with `band` low and high), supply 6 to 7 s and iip3 121 s. Against the plan's budgets, wake and iip3 are over, and the rest are within.
 
 ## 8. Benches
 
