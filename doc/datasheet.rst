@@ -539,7 +539,14 @@ when en and bias_ok are both high, the release passes two flip-flops, and
 ready rises after 24 further periods of the 32 MHz clock. A falling en clears
 the sequencer at once, so ready falls and the next en edge restarts the
 count. The clock is gated by en ahead of every flip-flop, so nothing toggles
-in power-down.
+in power-down. ``band`` passes two flip-flops that the clear leaves alone,
+and ready is gated by the equality of the pin and its second stage, so a
+band change drops ready at once, holds the clear until the second stage
+agrees, and restarts the count. In the band_change bench at tt (commit
+9a9e207, outside CI), ready fell 1.1 ns after the band edge and rose again
+897.9 ns after it, and the output lay within 1 dB of the new band's gain
+5.2 ns after it. A wake with ``band`` high keeps the ready time of the
+table below (999.7 ns at ss_cold, wake_telemetry bench).
 
 The times of both wake cases at each corner are listed below, from the
 same sign-off run, with the cores extracted. Times count from the en edge,
