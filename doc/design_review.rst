@@ -333,3 +333,63 @@ README section 2.
        gate at RF, and the switch is now 0.5 um wide (design note 1.16).
      - wake.settle_ns at every corner in the sign-off run, lna_ac bench
        (s21_pchg_2430_db)
+
+6. Findings on the second-band plan
+-----------------------------------
+
+A review of the plan for the telemetry band, before any design, gave five
+cases. The table gives the fix as built and the run that covers it. The
+sign-off run named here is the run of README section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - L1
+     - The 2.4 GHz resonator's stub coil and bypass series-resonate at
+       1.24 GHz, so the stub would stop coupling at 1.41 GHz.
+     - high
+     - A resonator of its own for the telemetry band, whose 8 pF stub
+       bypass resonates with its 3.6 nH stub coil at 0.94 GHz (design notes
+       9.1 to 9.3).
+     - telemetry rows at every corner in the sign-off run
+   * - L2
+     - Switched capacitance on the 2.4 GHz resonator's nodes would cost the
+       top codes.
+     - high
+     - The bank is two resonators selected by 120 um series switches at the
+       50 ohm interfaces, with shunt switches on the idle one (design note
+       9.5). The 2.4 GHz span's top stays above 2.55 GHz at every corner.
+     - locked tune rows and spans in the sign-off run, model_centre_error
+       (design note 9.7)
+   * - L3
+     - The LNA was left tuned to 2.4 GHz, about 13 dB short in the
+       telemetry band.
+     - high
+     - lna_band switches 0.80 pF into the gate loop, 0.72 pF onto the drain
+       tank and 0.65 pF beside the output match, with the coils re-centred
+       for the off capacitance (design note 9.5). New coils with a Q of 15
+       at 1.41 GHz serve the telemetry resonator only.
+     - lna_gain (lna_core configuration, held on lna_band's schematic),
+       telemetry and locked rows in the sign-off run
+   * - L4
+     - Ready stays high through a band change.
+     - medium
+     - band passes two flip-flops that the clear leaves alone, ready is
+       gated by the pin's equality with the second stage, and the count
+       restarts on a change (design notes 9.9 and 9.10).
+     - logic bench and reset test, flow rows, band_change bench (design
+       note 9.12), wake_telemetry at ss_cold
+   * - L5
+     - The added benches would take CI to about 75 minutes.
+     - medium
+     - The RF mode only in AC and noise runs, the telemetry wake at ss_cold
+       alone, the wake transient keeping only the vectors it writes, and
+       one plot at a time in the code sweeps (design note 9.8). The CI run
+       took 18 minutes and 113 CPU minutes.
+     - README section 7
