@@ -1156,3 +1156,11 @@ were on the first-cut schematics and are kept only as history.
    final gain was 5.02 dB. The switches settle within a few carrier periods,
    because both resonators share the tune net and the idle one's MOSCAPs
    stay biased. The run took 379 CPU s. It is a make target outside CI.
+
+9.13 Stability with band high (not a row)
+   The stability bench ties `band` low. A copy of it with `band` tied high
+   gave a least mu of 1.39 at ss_cold and 1.40 at tt from 0.1 to 10 GHz
+   (commit 3bb9fca's cells). At ff_hot the bench's working-point check, which
+   asks for S21 above 0 dB at 2.43 GHz, refused the run, because the LNA
+   tuned to 1.41 GHz gives -0.06 dB there, so stability with `band` high is
+   not checked at ff_hot.
