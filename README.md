@@ -365,7 +365,7 @@ Each row of the specification names a figure BENCH.NAME, and the benches below p
 
 The centre of a code is the midpoint of the two -3 dB edges of S21 around its peak, and gain is S21 at that centre. Rejection is taken 300 MHz either side of the centre, below the passband peak. The noise figure is referred to 290 K with noiseless 50 ohm source and load resistors. Settling is the last time after the en edge (or after the supply reaches 90%) at which the output envelope lies more than 1 dB from the AC gain at 2.40 GHz of the same code, corner and loads. Ready moves by up to one clock period with the phase of the release against the clock, so `ready_ns` is the latest ready time over that phase and `ready_margin_ns` is the earliest ready time less the settling time, both derived from the simulated release.
 
-Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). They take no mismatch samples, except startup and supply, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt the wake bench's AC reference at 2.40 GHz lies 0.54 dB above the tune bench's RF-mode gain at the same code's centre (5.66 against 5.12 dB at code 17, centre 2.404 GHz). The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
+Every step of the wake transient's 2.4 GHz tone evaluates every PSP device. The wake, wake_ramp, iip3, startup, powerdown and supply benches therefore run each group of the drawn cores' fingers that share all four nets as one device with m, which takes lna_core from 155 MOS to 5 and resonator_core from 50 to 15 (design note 4.4). The telemetry band's cells are schematics with one device a group already. They take no mismatch samples, except startup and supply, where a merged group's draw scales with its whole area. The tune and model benches keep the MOSCAP fingers apart, because the RF mode's 40 ohm gate resistance belongs to each finger. The wake deck runs at reltol 1e-3 with a step of a sixteenth of the carrier period, and keeps the kit's default MOS mode, because its settling is set by the bias and the tune net and its final gain is read against an AC run of the same netlist. At tt in the run of section 2, the wake bench's AC reference at 2.40 GHz lies 0.52 dB above the tune bench's RF-mode gain at the same code's centre (5.64 against 5.12 dB at code 18, centre 2.404 GHz). The code sweeps solve one operating point first and start every code's operating point from it as a .nodeset, because with bias_ref in the circuit every one went through gmin stepping (design note 4.6).
 
 ## 9. Open items
 
