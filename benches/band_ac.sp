@@ -4,6 +4,7 @@ Band selection through the LNA, the band switches and the resonators
 * ----------------------------------------------------------------------------
 .include cells/lna.spice
 .include cells/resonator.spice
+.include cells/resonator_low.spice
 
 .param code  = 14
 .param bandv = 0
@@ -35,12 +36,7 @@ Rload   rf_out 0      50 noisy=0
 Xlna rf_in lna_out ibias pchg band vdd 0 lna
 Xsw  lna_out high_in high_out low_in low_out rf_out band vdd 0 band_switch
 Xres high_in high_out vtune vlev1 vlev2 vlev3 vlev4 vlev5 0 resonator
-
-* The telemetry-band resonator is stood in for by a matched 5.5 dB pad, the
-* loss planned for it, so the low band shows no selectivity here.
-Rpad1 low_in  0       163.1
-Rpad2 low_in  low_out 33.8
-Rpad3 low_out 0       163.1
+Xlow low_in  low_out  vtune vlev1 vlev2 vlev3 vlev4 vlev5 0 resonator_low
 
 .control
 set num_threads=1
@@ -73,7 +69,7 @@ let nf_db = 10 * log10(1 + inoise_spectrum[1]^2 / (4 * 1.380649e-23 * 290 * 50))
 print nf_db
 
 * ----------------------------------------------------------------------------
-* band high, stand-in branch
+* band high, telemetry-band resonator at the same code
 * ----------------------------------------------------------------------------
 alterparam bandv = 1
 reset

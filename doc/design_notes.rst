@@ -1090,7 +1090,11 @@ were on the first-cut schematics and are kept only as history.
    gate-source switch 40 um and the series band switches 120 um in place of
    200 um, which hang less capacitance on the 50 ohm nodes. lna_gain reads
    13.21 dB at ff_hot, and the tune bench's upper rejection at least 11.44 dB
-   (ff_hot, commit 169c36b).
+   (ff_hot, commit 169c36b). The estimated wire loads of the new cells, 5 fF
+   of them on gin and on the drain, then took lna_gain to 13.11 dB at
+   ff_hot. Ld at 5.55 nH in place of 5.95 nH moves the drain tank up and
+   gives 13.22 dB, with the upper rejection at ff_hot at 12.23 dB (commit
+   9a9e207).
 
 9.6 Cross-coupling added at the band switch
    A 40 fF cmim from high_in to high_out, meant to pull the upper zero down,
