@@ -191,7 +191,7 @@ The leaf cells have these ports, in this order.
 | resonator_low_core | res_in rf_out node_a node_b node_s vtune vlev1 vlev2 vlev3 vlev4 vlev5 vss |
 | wake_sequencer | clk en band bias_ok ready vdd vss |
 
-The Verilog-A model model/preselector.va describes the whole macro in small signal, with the tuning code as a parameter: the DAC string's equations, a C-V law for each MOSCAP sub-bank with a rise in strong inversion and a depletion share of its own, the resonator's coils, taps and cross-coupling with their losses, and the LNA as a two-port with an input noise source. The model bench fits it at each corner from block runs of the extracted cores, with the MOSCAPs in the kit's RF mode, and compares it with the transistors at every code. The datasheet's section 8 gives its equations and its agreement.
+The Verilog-A model model/preselector.va describes the whole macro in small signal, with the tuning code as a parameter: the DAC string's equations, a C-V law for each MOSCAP sub-bank with a rise in strong inversion and a depletion share of its own, the resonator's coils, taps and cross-coupling with their losses, the band switches as series resistances between shunt admittances, the idle telemetry-band resonator's load on the level nets, and the LNA as a two-port with an input noise source. It covers the 2.4 GHz band, with `band` low. The model bench fits it at each corner from block runs of the extracted cores, with the MOSCAPs in the kit's RF mode, and compares it with the transistors at every code. The datasheet's section 8 gives its equations and its agreement.
 
 The sequencer is synthesised by Yosys (synth/wake_sequencer.tcl) to the kit's standard cells. The build writes a SPICE netlist of kit cells for transistor-level runs and a gate-level Verilog netlist that ngspice runs in d_cosim through Icarus.
 
