@@ -37,6 +37,10 @@ Rclk     clk_src  clk      100
 
 Xdut rf_in rf_out tune4 tune3 tune2 tune1 tune0 band en clk ready vdd 0 preselector
 
+* The operating point with band high at ss, -20 C, 1.32 V takes more than
+* the default 100 Newton iterations.
+.options itl1=1000
+
 .control
 set num_threads=1
 tran 1n 1.5u

@@ -743,14 +743,19 @@ benches/crossings.toml, run by `make crossings`. They are listed below.
      - wcs, bcs
 
 The macro benches tune, stability, startup, powerdown and wake (en edge) were
-run at each crossing with the cores extracted and the tune bench in the RF
-mode, by ``make crossings`` at commit efe1b1c, with the pnp supply detector,
-the 0.5 um pre-charge switch and the 24-period count. Every row was met. The worst figure of each row
-over the five crossings is given below with its margin to the
-specification's limit, or to the design target where one is named. The first
-run of the same benches at commit ec0ef2a missed bias_startup at
-ss_cold_fastpass (989 ns), which note 3.9 mends. That crossing is now a
-corner of the sign-off itself.
+run at each crossing with the cores extracted, the band cells from their
+schematics, `band` low and the tune bench in the RF mode, by ``make
+crossings`` on the cells and benches of commit 1740bb1. Every row was met,
+except that the powerdown bench gave no figure at ss_cold_hv, where the
+operating point with `band` high did not converge (note 9.14). With the
+deck's iteration limit raised, that crossing gave 0.995 uA with `band` low
+and 0.997 uA with it high. The worst figure of each row over the five
+crossings is given below with its margin to the specification's limit, or to
+the design target where one is named. The powerdown figure with `band` high
+is at most 3.63 uA. The first run of the same benches at commit ec0ef2a
+missed bias_startup at ss_cold_fastpass (989 ns), which note 3.9 mends. That
+crossing is now a corner of the sign-off itself. The run of commit efe1b1c,
+before the telemetry band, met every row as well.
 
 .. list-table::
    :header-rows: 1
@@ -762,49 +767,49 @@ corner of the sign-off itself.
      - Margin
    * - tune
      - coverage_mhz
-     - 9.05 MHz
+     - 9.41 MHz
      - ss_cold_hv
-     - 3.0 MHz under the 12 MHz target
+     - 2.6 MHz under the 12 MHz target
    * - tune
      - span_high_ghz (lowest)
-     - 2.5497 GHz
+     - 2.5806 GHz
      - ff_hot_lv
-     - 35 MHz over 2.515 GHz
+     - 66 MHz over 2.515 GHz
    * - tune
      - span_low_ghz (highest)
-     - 2.2620 GHz
+     - 2.2654 GHz
      - ss_cold_hv
-     - 83 MHz under 2.345 GHz
+     - 80 MHz under 2.345 GHz
    * - tune
      - step_mhz
-     - 19.9 MHz
-     - ff_cold
-     - 10.1 MHz under 30 MHz
+     - 22.7 MHz
+     - ss_cold_hv
+     - 7.3 MHz under 30 MHz
    * - tune
      - gain_db
-     - 3.23 dB
+     - 3.64 dB
      - ff_hot_slowpass
-     - 0.23 dB over the 3 dB target
+     - 0.64 dB over the 3 dB target
    * - tune
      - rej_low_db, rej_high_db
-     - 11.93 dB, 11.74 dB
-     - ff_hot_slowpass, ss_cold_fastpass
-     - 0.43 dB, 0.24 dB over 11.5 dB
+     - 14.63 dB, 11.90 dB
+     - ff_hot_lv, ss_cold_fastpass
+     - 3.13 dB, 0.40 dB over 11.5 dB
    * - tune
      - nf_db
-     - 3.06 dB
+     - 2.87 dB
      - ff_hot_slowpass
-     - 3.9 dB
+     - 4.1 dB
    * - tune
      - s11_db
-     - -8.70 dB
+     - -13.38 dB
      - ff_cold
-     - 1.7 dB
+     - 6.4 dB
    * - stability
      - mu_min
-     - 1.119
+     - 1.111
      - ss_cold_hv
-     - 0.119
+     - 0.111
    * - stability
      - id_ma
      - 3.32 to 4.05 mA
@@ -817,14 +822,14 @@ corner of the sign-off itself.
      - 229 ns
    * - powerdown
      - idd_ua
-     - 3.25 uA
+     - 3.58 uA
      - ff_hot_slowpass
-     - 1.75 uA
+     - 1.42 uA
    * - wake
      - settle_ns
-     - 349 ns
+     - 362 ns
      - ss_cold_fastpass
-     - 651 ns
+     - 638 ns
    * - wake
      - ready_ns
      - 983 ns
@@ -832,14 +837,14 @@ corner of the sign-off itself.
      - 217 ns
    * - wake
      - ready_margin_ns
-     - 604 ns
+     - 590 ns
      - ss_cold_fastpass
-     - 604 ns
+     - 590 ns
    * - wake
      - tone_gain_db
-     - 4.29 dB
+     - 4.51 dB
      - ff_hot_slowpass
-     - 7.3 dB
+     - 7.5 dB
 
 5.1 Every corner combination
    ``make sweep`` runs startup, powerdown, stability and supply at all 80
@@ -1168,3 +1173,11 @@ were on the first-cut schematics and are kept only as history.
    asks for S21 above 0 dB at 2.43 GHz, refused the run, because the LNA
    tuned to 1.41 GHz gives -0.06 dB there, so stability with `band` high is
    not checked at ff_hot.
+
+9.14 Operating point with band high at ss_cold_hv
+   At ss, -20 C, 1.32 V the powerdown deck's second transient, with `band`
+   high, found no operating point: gmin and source stepping failed on the
+   supply detector's pnpMPA, and the crossings run gave no power-down figure
+   there. The same operating point converges within 1000 Newton iterations,
+   so the deck sets itl1 to 1000. The figures at ff_hot are unchanged
+   (3.600 and 3.652 uA).
