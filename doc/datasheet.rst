@@ -654,9 +654,10 @@ its peak, and the gain is S21 at that centre. Code 0 tunes highest. Over the
 at most 20.3 MHz between centres inside the band, so some code lies within
 10.2 MHz of every channel at every corner and sample. Every figure of this
 section comes from the tune bench with the MOSCAP fingers of both resonator
-cores in the kit's RF mode and ``band`` low. The crossings and the sweep of
-every corner combination (design note 5.1) were last run before the
-telemetry band was added. The plots of this
+cores in the kit's RF mode and ``band`` low. At the five crossings of
+``make crossings`` on the same cells, some code lies within 9.5 MHz of every
+channel (design notes, section 5). The sweep of every corner combination
+(design note 5.1) was last run before the telemetry band was added. The plots of this
 datasheet were drawn by tools/plot_datasheet.py (``make plots``) from the
 sign-off run of section 5, with the cores extracted.
 

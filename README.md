@@ -94,7 +94,7 @@ The table below gives every row of the specification, and after them the project
 | ready_time_telemetry | wake_telemetry.ready_ns | at most 1200 ns | 999.71 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
 | ready_order_telemetry | wake_telemetry.ready_margin_ns | at least 0 ns | 576.88 | ss_cold | met | extracted cores, schematic band cells | CI 1740bb1 |
 
-With `band` low, the highest and lowest code centres of every corner and sample of the same run are given below. The lowest highest-centre is 2.5587 GHz (ff_hot) and the highest lowest-centre 2.3352 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 24 MHz to spare at either end. `make sweep` was last run at commit 376034f, before the telemetry band, and its figures (design note 5.1) describe that design.
+With `band` low, the highest and lowest code centres of every corner and sample of the same run, and of the crossings from `make crossings` on the same cells (design notes, section 5), are given below. The lowest highest-centre is 2.5587 GHz (ff_hot) and the highest lowest-centre 2.3352 GHz (ss_cold), so the band from 2.36 to 2.50 GHz is covered with at least 24 MHz to spare at either end. `make sweep` was last run at commit 376034f, before the telemetry band, and its figures (design note 5.1) describe that design.
 
 | Corner | Lowest centre (GHz) | Highest centre (GHz) | Largest in-band step (MHz) |
 |---|---|---|---|
@@ -111,6 +111,10 @@ With `band` low, the highest and lowest code centres of every corner and sample 
 | tt sample 6 | 2.2059 | 2.6950 | 16.4 |
 | tt sample 7 | 2.2027 | 2.6955 | 16.8 |
 | tt sample 8 | 2.2044 | 2.6939 | 16.5 |
+| ff_cold | 2.1130 | 2.5958 | 18.1 |
+| ff_hot_lv | 2.1462 | 2.5806 | 14.9 |
+| ff_hot_slowpass | 2.2151 | 2.7240 | 19.3 |
+| ss_cold_hv | 2.2654 | 2.7994 | 22.7 |
 
 With `band` high, the highest and lowest code centres of every corner and sample of the same run are given below. The blocks need codes from 1.395 to 1.432 GHz, and the span passes both ends with at least 20 MHz to spare at every corner and sample (1.3694 GHz at the low end at ss_cold, 1.4528 GHz at the top at ff_hot).
 
@@ -130,7 +134,7 @@ With `band` high, the highest and lowest code centres of every corner and sample
 | tt sample 7 | 1.2927 | 1.5268 | 8.1 |
 | tt sample 8 | 1.2925 | 1.5262 | 8.0 |
 
-Beyond the rows, the 2.4 GHz band holds margins under the RF mode at every corner and sample of that run: rejection of at least 11.8 dB on both sides (worst 11.90 dB, upper, at ss_cold_fastpass), coverage of at most 10.2 MHz (ss_cold), net gain of at least 3.7 dB (3.76 dB at ss_hot), and the span's ends given above. The passband is 8 to 11% wide at the tuned codes. The telemetry band holds a net gain of at least 2.3 dB, rejection of at least 14.8 dB, a noise figure of at most 3.9 dB and an S11 of at most -8.9 dB at every corner. The kit's default MOS mode, which the wake benches keep, leaves out the MOSCAPs' channel resistance (design notes 2.8 and 2.9).
+Beyond the rows, the 2.4 GHz band holds margins under the RF mode at every corner, sample and crossing: rejection of at least 11.8 dB on both sides (worst 11.90 dB, upper, at ss_cold_fastpass), coverage of at most 10.2 MHz (ss_cold), net gain of at least 3.6 dB (3.64 dB at ff_hot_slowpass), and the span's ends given above. The passband is 8 to 11% wide at the tuned codes. The telemetry band holds a net gain of at least 2.3 dB, rejection of at least 14.8 dB, a noise figure of at most 3.9 dB and an S11 of at most -8.9 dB at every corner. The kit's default MOS mode, which the wake benches keep, leaves out the MOSCAPs' channel resistance (design notes 2.8 and 2.9).
 
 The passbands of the tuned codes at tt in both bands and the centre of every code at each corner in the 2.4 GHz band are plotted below, from the same sign-off run with the cores extracted and the band cells from their schematics, by tools/plot_datasheet.py (`make plots`). The datasheet has the 2.4 GHz plots and the match, noise, wake-up and model plots.
 
