@@ -115,42 +115,32 @@ def code_label(code, bands):
     return f"code {code}, {bands[code]['centre_hz'] / 1e9:.3f} GHz"
 
 
-def passbands(source, out):
-    folder = source.bench("tune", "tt")
-    _, centres = sweep(folder)
-    bands = tuned_bands(folder, tuned_codes(centres))
-
-    figure, axes = plt.subplots(figsize=(WIDTH_IN, 3.6))
-    axes.axvspan(*BAND_GHZ, **BAND_SHADE, label="2.36 to 2.50 GHz")
-    for code in sorted(bands):
-        axes.plot(bands[code]["freq"] / 1e9, bands[code]["gain"], label=code_label(code, bands))
-    axes.set(xlabel="Frequency (GHz)", ylabel="|S21| (dB)", xlim=(1.8, 3.2), ylim=(-20, 10),
-             title="Tuned passbands of the front end, tt")
-    axes.grid(alpha=0.3)
-    axes.legend(fontsize=8, loc="lower center")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    footnote(figure, source, [folder])
-    save(figure, out / "passbands.png")
+# Plot of the tuned passbands of each band
+PASSBANDS = {
+    "main": dict(bench="tune", shade="2.36 to 2.50 GHz", xlim=(1.8, 3.2), ylim=(-20, 10),
+                 title="Tuned passbands of the front end, tt", name="passbands.png"),
+    "telemetry": dict(bench="tune_telemetry", shade="telemetry blocks", xlim=(0.9, 1.9), ylim=(-25, 10),
+                      title="Tuned passbands of the front end, band high, tt", name="passbands_telemetry.png"),
+}
 
 
-def telemetry_passbands(source, out):
-    band = macro.TELEMETRY
-    folder = source.bench("tune_telemetry", "tt")
+def passbands(source, out, band=macro.MAIN):
+    plot = PASSBANDS[band.name]
+    folder = source.bench(plot["bench"], "tt")
     _, centres = sweep(folder, band)
     bands = tuned_bands(folder, [rf.nearest_code(centres, target) for target in band.targets], band)
 
     figure, axes = plt.subplots(figsize=(WIDTH_IN, 3.6))
     for index, (low, high) in enumerate(band.blocks):
-        axes.axvspan(low / 1e9, high / 1e9, **BAND_SHADE, label="telemetry blocks" if index == 0 else None)
+        axes.axvspan(low / 1e9, high / 1e9, **BAND_SHADE, label=None if index else plot["shade"])
     for code in sorted(bands):
         axes.plot(bands[code]["freq"] / 1e9, bands[code]["gain"], label=code_label(code, bands))
-    axes.set(xlabel="Frequency (GHz)", ylabel="|S21| (dB)", xlim=(0.9, 1.9), ylim=(-25, 10),
-             title="Tuned passbands of the front end, band high, tt")
+    axes.set(xlabel="Frequency (GHz)", ylabel="|S21| (dB)", xlim=plot["xlim"], ylim=plot["ylim"], title=plot["title"])
     axes.grid(alpha=0.3)
     axes.legend(fontsize=8, loc="lower center")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     footnote(figure, source, [folder])
-    save(figure, out / "passbands_telemetry.png")
+    save(figure, out / plot["name"])
 
 
 def tuning(source, out):
@@ -402,7 +392,7 @@ def main():
     plt.rcParams.update({"font.size": 9, "axes.titlesize": 10})
 
     passbands(source, out)
-    telemetry_passbands(source, out)
+    passbands(source, out, macro.TELEMETRY)
     tuning(source, out)
     match_noise(band_source, out)
     wake(source, out)
