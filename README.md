@@ -160,7 +160,7 @@ The top cell `preselector` (cells/preselector.spice) has these ports, in this or
 | vdd | supply | 1.08 to 1.32 V |
 | vss | ground | Substrate and signal ground |
 
-The wake-up rows of the specification are taken from the en edge with the supply already in range. The project holds a 100 ns supply ramp with en tied to the supply to the same limits, in rows of its own. A supply detector in bias_ref holds bias_ok low until the supply passes about 0.97 V, and drops it when the supply dips below about 0.95 V, so the sequencer cannot count before the supply is up. Its trip is set by a comparison of pnpMPA emitter voltages with the supply, flat in temperature. The project's supply rows hold the rising trip from 0.90 to 1.00 V on supply ramps of 20 us and 1 ms, the lowest supply with bias_ok high through a 5 us dip to 0.7 V at 0.90 V or more, and the difference of the two at 15 mV or more, at every corner and with 8 mismatch samples at ss_hot and ff_hot. `make sweep` holds them at every corner combination (design notes 3.17 to 3.19).
+The wake-up rows of the specification are taken from the en edge with the supply already in range. The project holds a 100 ns supply ramp with en tied to the supply to the same limits, in rows of its own. A supply detector in bias_ref holds bias_ok low until the supply passes about 0.97 V, and drops it when the supply dips below about 0.95 V, so the sequencer cannot count before the supply is up. Its trip is set by a comparison of pnpMPA emitter voltages with the supply, flat in temperature. The project's supply rows hold the rising trip from 0.90 to 1.00 V on supply ramps of 20 us and 1 ms, the lowest supply with bias_ok high through a 5 us dip to 0.7 V at 0.90 V or more, and the difference of the two at 15 mV or more, at every corner and with 8 mismatch samples at ss_hot and ff_hot. `make sweep` held them at every corner combination at commit 376034f, before the telemetry band, whose cells leave bias_ref as it was (design notes 3.17 to 3.19).
 
 ## 4. Blocks
 
