@@ -411,7 +411,7 @@ def model_run(corner, p):
     missing = va_parameters() - set(p)
     if missing:
         raise MeasureError(f"the fit left model parameters unset: {', '.join(sorted(missing))}")
-    start, stop, points = macro.SWEEP
+    start, stop, points = macro.MAIN.sweep
     lines = [fixture(code) for code in range(macro.CODES)]
     outputs = " ".join(f"v(i{code}) v(o{code})" for code in range(macro.CODES))
     deck = (f"* model bench: Verilog-A model at every code at {corner.name}\n.temp {corner.temp}\n" + model_card(p)
@@ -580,7 +580,7 @@ def main():
             print(f"* {code:4d}  {band['centre_hz'] / 1e9:9.4f}  {band['gain_db']:7.2f}  "
                   f"{100 * band['bandwidth_hz'] / band['centre_hz']:6.2f}")
 
-    print(f"coverage_mhz = {rf.coverage(centres[np.isfinite(centres)], *macro.BAND) / 1e6:.3f}")
+    print(f"coverage_mhz = {macro.MAIN.coverage(centres[np.isfinite(centres)]) / 1e6:.3f}")
 
     # Transistors at every code
     transistors = transistor_run(corner)

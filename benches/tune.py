@@ -98,7 +98,7 @@ def main():
     for target, (code, centre) in zip(band.targets, tuned):
         print(f"* {target / 1e9:.2f} GHz: code {code}, centre {centre / 1e9:.4f} GHz")
     wide = macro.wide(corner, "tune bench, tuned codes", sorted({code for code, _ in tuned}), nodesets, band)
-    chosen = {code: macro.skirts(band) for code, band in wide.items()}
+    chosen = {code: macro.skirts(found) for code, found in wide.items()}
     tuned = [(code, chosen[code]["centre_hz"]) for code in sorted({code for code, _ in tuned})]
 
     spice.run(corner.folder, "noise", noise_deck(corner, tuned, nodesets, band))

@@ -36,20 +36,16 @@ class Band:
 
 
 # Every code's passband lies inside the code sweep's grid, 8 MHz in the main
-# band and 4 MHz in the telemetry band, which moved no centre by more than
-# 0.03 MHz against a 2 MHz grid at tt. The 2 MHz wide sweep reaches 300 MHz
-# beyond the band for rejection.
+# band and 4 MHz in the telemetry band. Against the 2 MHz wide sweep they
+# moved no tuned centre by more than 0.03 MHz in the main band at tt and
+# 0.01 MHz in the telemetry band at tt, ss_cold and ff_hot. The wide sweep
+# reaches 300 MHz beyond the band for rejection.
 MAIN = Band("main", 0, ((2.36e9, 2.50e9),), (2.05e9, 2.85e9), (1.8e9, 3.2e9, 701), (1.96e9, 2.96e9, 126),
             (2.36e9, 2.43e9, 2.50e9), (2.30e9, 2.56e9, 53))
 TELEMETRY = Band("telemetry", 1, ((1.395e9, 1.400e9), (1.427e9, 1.432e9)), (1.20e9, 1.65e9),
                  (0.9e9, 1.9e9, 501), (1.10e9, 1.78e9, 171), (1.395e9, 1.400e9, 1.427e9, 1.432e9),
                  (1.35e9, 1.48e9, 27))
 BANDS = {band.name: band for band in (MAIN, TELEMETRY)}
-
-BAND = MAIN.blocks[0]
-SEARCH = MAIN.search
-SWEEP = MAIN.sweep
-CODE_SWEEP = MAIN.code_sweep
 
 # Source and load
 # Both 50 ohm ends are noiseless, so the noise figure holds only the macro's own noise.

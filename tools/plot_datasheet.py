@@ -21,7 +21,7 @@ from measure.envelope import envelope, first_rise  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ss_cold_fastpass")
 TARGETS = (2.36e9, 2.43e9, 2.50e9)
-BAND_GHZ = tuple(edge / 1e9 for edge in macro.BAND)
+BAND_GHZ = tuple(edge / 1e9 for edge in macro.MAIN.edges)
 NOISE_SPAN_GHZ = (2.30, 2.56)
 WAKE_LIMITS_US = (("settle limit", 1.0), ("ready limit", 1.2))
 MODEL_CORNER = "tt"
