@@ -34,7 +34,7 @@ The telemetry-band resonator is the same T shape scaled to 1.41 GHz. Its nodes c
 
 ## 2. Results
 
-The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code, the supply detector and the telemetry band, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). The 2.4 GHz rows run with `band` low, and the rows whose names end in `_telemetry` with `band` high. Every figure comes from the sign-off run of commit 1740bb1 made by `.ci/run` in a fresh clone on 2026-12-21 (CI 1740bb1 in the Run column), in which the preselector and resonator_core configurations ended in SIGNOFF PASS with every planted fault caught, and lna_core in SIGNOFF OPEN on its one pending row (section 9). The From column says how the cells were simulated. The transistor rows had lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac, the sequencer's kit cells and the telemetry band's cells (lna_band, band_switch and resonator_low_core, with estimated wire loads) from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of both resonator cores in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. The design target of a 0 dB net gain in the telemetry band at tt, which is not a row, is met with 4.13 dB. Later commits change documents, plots, tools/plot_datasheet.py, tools/results_table.py, the band_ac design deck, which has no rows, and the powerdown deck's Newton iteration limit (design note 9.14). The CI run of commit 90f29da, which holds all of them but the last README edits, ended with the same verdicts and the same figure in every row.
+The table below gives every row of the specification, and after them the project's own rows for the supply-ramp case, the model at every code, the supply detector and the telemetry band, with its worst figure over the five corners of the sign-off and, for the mismatch rows, over 8 fixed-seed samples at tt, or at ss_hot and ff_hot for the supply rows. A row with two bounds gives the figure nearer to either. The corners are the four locked ones and ss_cold_fastpass (ss, 1.08 V, -20 C, fast resistors and slow capacitors), a crossing kept as a corner because it once failed the start-up row (design note 3.9). The 2.4 GHz rows run with `band` low, and the rows whose names end in `_telemetry` with `band` high. Every figure comes from the sign-off run of commit 1740bb1 made by `.ci/run` in a fresh clone on 2026-12-21 (CI 1740bb1 in the Run column), in which the preselector and resonator_core configurations ended in SIGNOFF PASS with every planted fault caught, and lna_core in SIGNOFF OPEN on its one pending row (section 9). The From column says how the cells were simulated. The transistor rows had lna_core and resonator_core from the netlists that signoff extracted from their layouts, and bias_ref, tune_dac, the sequencer's kit cells and the telemetry band's cells (lna_band, band_switch and resonator_low_core, with estimated wire loads) from their SPICE netlists. signoff's own tables call such a run schematic, because not every cell is drawn. The tune rows have every MOSCAP finger of both resonator cores in the kit's RF mode. The model rows come from the Verilog-A model fitted at each corner, the logic_bench and logic_reset rows from the RTL in Icarus, and the slack and routing rows from the sequencer through the stock OpenROAD flow. tools/results_table.py wrote the tables of this section from that run's spec folder. The design target of a 0 dB net gain in the telemetry band at tt, which is not a row, is met with 4.13 dB. Later commits change documents, plots, tools/plot_datasheet.py, tools/results_table.py, the band_ac design deck, which has no rows, the powerdown deck's Newton iteration limit (design note 9.14) and where the benches take the main band's grids from. The CI runs of commits 90f29da and 1ea8eee, the last of which holds every change but this sentence, ended with the same verdicts and the same figure in every row.
 
 | Row | Figure | Limit | Worst | Corner | Status | From | Run |
 |---|---|---|---|---|---|---|---|
